@@ -1,0 +1,218 @@
+// Conversion driver for the transient benches, not for synthesis.
+// Once the loop locks it converts the zero interval, bisects the first code edge, reads
+// eight intervals and one beyond the line, idles and raises done. Every event is printed
+// as one line, so the run log can be read back by a script.
+
+`timescale 1ps / 1fs
+
+module tdc_driver (
+    input  logic       rst_n,
+    input  logic       preset,
+    input  logic       locked,
+    input  logic       valid,
+    input  logic [4:0] code,
+    input  logic       overflow,
+    output logic       start,
+    output logic       stop,
+    output logic       done
+);
+
+    // All times in ps
+    localparam real LOCK_TIMEOUT   = 2_000_000.0;
+    localparam real LOCK_WAIT      = 20_000.0;
+    localparam real PULSE_WIDTH    = 10_000.0;
+    localparam real VALID_TO_START = 2_000.0;
+    localparam real START_SPACING  = 16_000.0;
+    localparam real VALID_TIMEOUT  = 40_000.0;
+    localparam real IDLE_TIME      = 20_000.0;
+    localparam real POLL_STEP      = 100.0;
+    localparam real EDGE_LOW       = -128.0;
+    localparam real EDGE_HIGH      = 256.0;
+    localparam real EDGE_WIDTH     = 2.0;
+    localparam real BEYOND         = 2_300.0;
+    localparam int  INTERVAL_COUNT = 8;
+
+    function automatic real interval(input int index);
+        case (index)
+            0:       return 100.0;
+            1:       return 357.0;
+            2:       return 614.0;
+            3:       return 871.0;
+            4:       return 1129.0;
+            5:       return 1386.0;
+            6:       return 1643.0;
+            default: return 1900.0;
+        endcase
+    endfunction
+
+    function automatic real now_ns();
+        return $realtime / 1000.0;
+    endfunction
+
+    // Event lines
+    logic was_locked = 1'b0;
+    real  lock_time  = 0.0;
+
+    always @(negedge preset)
+        $display("tdc_event release t_ns=%.4f", now_ns());
+
+    always @(locked) begin
+        if (locked === 1'b1) begin
+            lock_time = $realtime;
+            $display("tdc_event locked t_ns=%.4f", now_ns());
+        end else if (was_locked) begin
+            $display("tdc_event unlock t_ns=%.4f", now_ns());
+        end
+        was_locked = locked === 1'b1;
+    end
+
+    // Valid capture
+    // code and overflow change on the same clock edge as valid, so they are read 1 ps
+    // later to stay clear of the event ordering inside that time step.
+    int          valid_count = 0;
+    real         valid_time  = 0.0;
+    logic [4:0]  valid_code;
+    logic        valid_overflow;
+
+    always @(posedge valid) begin
+        valid_time = $realtime;
+        #1;
+        valid_code     = code;
+        valid_overflow = overflow;
+        valid_count++;
+    end
+
+    // One conversion
+    real last_start = -1.0e9;
+    bit  failed     = 1'b0;
+
+    task automatic convert(input string kind, input real x, output int result,
+                           output bit beyond);
+        real t_start, deadline;
+        int  count_before;
+
+        t_start = valid_time + VALID_TO_START;
+        if (t_start < last_start + START_SPACING)
+            t_start = last_start + START_SPACING;
+        if (t_start < $realtime)
+            t_start = $realtime;
+        if (x < 0.0)
+            t_start = t_start - x;
+        count_before = valid_count;
+
+        // Edges
+        if (x >= 0.0) begin
+            #(t_start - $realtime) start = 1'b1;
+            #(x) stop = 1'b1;
+            #(PULSE_WIDTH - x) start = 1'b0;
+            #(x) stop = 1'b0;
+        end else begin
+            #(t_start + x - $realtime) stop = 1'b1;
+            #(-x) start = 1'b1;
+            #(PULSE_WIDTH + x) stop = 1'b0;
+            #(-x) start = 1'b0;
+        end
+        last_start = t_start;
+
+        // fork with join_any and disable fork trips an assertion in vvp inside an
+        // automatic task, so the time-outs poll instead.
+        deadline = $realtime + VALID_TIMEOUT;
+        while (valid_count == count_before && $realtime < deadline)
+            #(POLL_STEP);
+
+        if (valid_count == count_before) begin
+            $display("tdc_error no_valid kind=%s x_ps=%.3f t_start_ns=%.4f", kind, x,
+                     t_start / 1000.0);
+            failed = 1'b1;
+            result = -1;
+            beyond = 1'b0;
+        end else begin
+            result = valid_code;
+            beyond = valid_overflow;
+            $display("tdc_conv kind=%s x_ps=%.3f code=%0d overflow=%0d t_start_ns=%.4f t_valid_ns=%.4f",
+                     kind, x, result, beyond, t_start / 1000.0, valid_time / 1000.0);
+        end
+    endtask
+
+    task automatic finish_run();
+        done = 1'b1;
+        $display("tdc_event done t_ns=%.4f", now_ns());
+    endtask
+
+    task automatic run_sequence();
+        int  result;
+        bit  beyond;
+        int  low_code, high_code;
+        real low, high, middle, deadline;
+
+        wait (rst_n === 1'b1);
+        deadline = $realtime + LOCK_TIMEOUT;
+        while (locked !== 1'b1 && $realtime < deadline)
+            #(POLL_STEP);
+        if (locked !== 1'b1) begin
+            $display("tdc_error no_lock t_ns=%.4f", now_ns());
+            return;
+        end
+        #(lock_time + LOCK_WAIT - $realtime);
+
+        // Zero interval
+        convert("zero", 0.0, result, beyond);
+        if (failed)
+            return;
+
+        // First code edge
+        low  = EDGE_LOW;
+        high = EDGE_HIGH;
+        convert("bisect", low, low_code, beyond);
+        if (failed)
+            return;
+        convert("bisect", high, high_code, beyond);
+        if (failed)
+            return;
+        if (low_code != 0 || high_code < 1) begin
+            $display("tdc_error edge_outside low_ps=%.3f low_code=%0d high_ps=%.3f high_code=%0d",
+                     low, low_code, high, high_code);
+        end else begin
+            while (high - low > EDGE_WIDTH) begin
+                middle = (low + high) / 2.0;
+                convert("bisect", middle, result, beyond);
+                if (failed)
+                    return;
+                if (result >= 1)
+                    high = middle;
+                else
+                    low = middle;
+            end
+            $display("tdc_edge low_ps=%.3f high_ps=%.3f x_ps=%.3f", low, high,
+                     (low + high) / 2.0);
+        end
+
+        // Intervals
+        for (int index = 0; index < INTERVAL_COUNT; index++) begin
+            convert("interval", interval(index), result, beyond);
+            if (failed)
+                return;
+        end
+
+        // Beyond the line
+        convert("beyond", BEYOND, result, beyond);
+        if (failed)
+            return;
+        if (!beyond)
+            $display("tdc_error no_overflow x_ps=%.3f code=%0d", BEYOND, result);
+
+        // Idle
+        $display("tdc_event idle from_ns=%.4f to_ns=%.4f", now_ns(),
+                 ($realtime + IDLE_TIME) / 1000.0);
+        #(IDLE_TIME);
+    endtask
+
+    initial begin
+        start = 1'b0;
+        stop  = 1'b0;
+        done  = 1'b0;
+        run_sequence();
+        finish_run();
+    end
+
+endmodule

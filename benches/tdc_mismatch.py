@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""tdc_mismatch: replica locked by a secant search of vctrl, then INL and gain of the measurement line."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tdc import mismatch  # noqa: E402
+from tdc.measure import STAGES, MeasureError  # noqa: E402
+from tdc.waves import WaveformError, read_wrdata  # noqa: E402
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+EDGE = 1e-9
+RAMP = 50e-12
+STOP = 16e-9
+STEP = 20e-12
+
+# Starting points and bounds of the search
+FIRST = 0.65
+SECOND = 0.75
+LOWEST = 0.3
+RUNS = 6
+
+# The operating point is vbn itself, so a drift before the edge means the op failed
+DRIFT = 1e-4
+
+LINES = {"measurement": "xmeas", "replica": "xrep"}
+NODES = [f"v({instance}.{chain}{k})" for instance in LINES.values() for chain in "ab" for k in range(STAGES + 1)]
+
+DECK = """\
+TDC mismatch: measurement and replica lines on one vbn, vctrl {vctrl:.6f} V
+.include "{header}"
+.include "{netlist}"
+.include "{stdcells}"
+.include "{root}/spice/tdc_stage.spice"
+.include "{root}/spice/tdc_line.spice"
+.options reltol=1e-4 method=gear
+.param vctrl_set={vctrl:.6f}
+
+* supply and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 10u
+vvctrl vctrl 0 {{vctrl_set}}
+xbias vctrl ibias vbn vdd vss bias_mirror
+
+* one edge into all four chains, each through its own kit buffer
+vedge edge_source 0 pwl(0 0 {edge:.4g} 0 {edge_end:.4g} {vdd})
+redge edge_source edge 50
+xstart_m start_m edge vdd vss sg13g2_buf_2
+xstop_m stop_m edge vdd vss sg13g2_buf_2
+xstart_r start_r edge vdd vss sg13g2_buf_2
+xstop_r stop_r edge vdd vss sg13g2_buf_2
+
+xmeas start_m stop_m {meas_q} meas_qb_end meas_strobe vbn vdd vss tdc_line
+xrep start_r stop_r {rep_q} rep_qb_end rep_strobe vbn vdd vss tdc_line
+
+.control
+set num_threads=1
+save {nodes} v(vbn)
+tran {step:.4g} {stop:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {nodes} v(vbn)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"tdc_mismatch failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"{', '.join(missing)} not set; run this bench through signoff")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT not set")
+    paths = [Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")] + [Path(pdk, STDCELLS)]
+    for path in paths:
+        if not path.is_file():
+            fail(f"{path} does not exist")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        fail(f"{folder} is not a folder")
+    return folder, paths, vdd
+
+
+def simulate(folder, paths, vdd, vctrl, run):
+    """One transient at vctrl. Returns the measurement and replica timing."""
+    deck = folder / f"search_{run}.sp"
+    log = folder / f"search_{run}.log"
+    data = folder / f"search_{run}.txt"
+    data.unlink(missing_ok=True)
+    header, netlist, stdcells = paths
+    deck.write_text(DECK.format(
+        vctrl=vctrl, header=header, netlist=netlist, stdcells=stdcells, root=ROOT, vdd=vdd,
+        edge=EDGE, edge_end=EDGE + RAMP, step=STEP, stop=STOP, data=data.name, nodes=" ".join(NODES),
+        meas_q=" ".join(f"meas_q{k}" for k in range(STAGES)), rep_q=" ".join(f"rep_q{k}" for k in range(STAGES))))
+
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failures = mismatch.log_failures(text)
+    if done.returncode != 0:
+        failures.insert(0, f"ngspice exited with {done.returncode}")
+    if failures:
+        fail(f"run {run} at vctrl {vctrl:.6f} V: {failures[0]} (see {log})")
+
+    try:
+        waves = read_wrdata(data, NODES + ["v(vbn)"])
+        drift = mismatch.bias_drift(waves.time, waves["v(vbn)"], EDGE)
+        if drift > DRIFT:
+            raise MeasureError(f"vbn moves {drift * 1e3:.3f} mV before the edge, so the operating point is not settled")
+        timing = {}
+        for line, instance in LINES.items():
+            chains = [mismatch.arrival_times(waves.time, [(name, waves[name]) for name in NODES
+                                                          if name.startswith(f"v({instance}.{chain}")], vdd / 2)
+                      for chain in "ab"]
+            timing[line] = mismatch.LineTiming(*chains)
+    except (MeasureError, WaveformError) as error:
+        fail(f"run {run} at vctrl {vctrl:.6f} V: {error}")
+    return timing, float(waves["v(vbn)"][0])
+
+
+def main():
+    folder, paths, vdd = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    print(f"tdc_mismatch at corner {corner}, mismatch seed {seed}, vdd {vdd} V")
+
+    search = mismatch.Search(FIRST, SECOND, LOWEST, vdd, runs=RUNS)
+    run = 0
+    while (vctrl := search.next()) is not None:
+        run += 1
+        timing, vbn = simulate(folder, paths, vdd, vctrl, run)
+        search.add(vctrl, timing["replica"].span)
+        print(f"run {run}: vctrl {vctrl:.6f} V, vbn {vbn:.6f} V, replica 32(t1 - t2) {timing['replica'].span * 1e12:.2f} ps")
+
+    locked = search.points[-1][0]
+    for name, value in mismatch.figures(timing["measurement"], timing["replica"], locked).items():
+        print(f"{name} = {value:.6g}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s in {run} runs")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except mismatch.SearchError as error:
+        fail(str(error))

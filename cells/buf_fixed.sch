@@ -1,0 +1,96 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -600 -400 0 0 {name=p_in lab=in}
+C {devices/opin.sym} -600 -370 0 0 {name=p_out lab=out}
+C {devices/iopin.sym} -600 -340 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} -600 -310 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
+l=0.13u
+w=1.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=mid}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {rising edge, not starved} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MN1
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 lab=mid}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=in}
+C {devices/lab_pin.sym} 340 30 0 0 {name=l7 lab=s1}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
+T {switch, strong against the starver} 280 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MS1
+l=2.25u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 lab=s1}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
+T {same device as the starver, gate at vdd, so stacks and junctions match} 600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP2
+l=0.13u
+w=1.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 30 0 0 {name=l13 lab=out}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=mid}
+C {devices/lab_pin.sym} 980 -30 0 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
+T {rising edge, not starved} 920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MN2
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l17 lab=out}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l18 lab=mid}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l19 lab=s2}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l20 lab=vss}
+T {switch, strong against the starver} -40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 0 {name=MS2
+l=2.25u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 190 0 0 {name=l21 lab=s2}
+C {devices/lab_pin.sym} 300 220 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 340 250 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 340 220 0 0 {name=l24 lab=vss}
+T {same device as the starver, gate at vdd, so stacks and junctions match} 280 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 220 0 0 {name=C1 model=cparasitic C=0.4f spiceprefix=X}
+C {devices/lab_pin.sym} 640 190 0 0 {name=l25 lab=mid}
+C {devices/lab_pin.sym} 640 250 0 0 {name=l26 lab=vss}
+T {wire load, inner node} 600 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 220 0 0 {name=C2 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 190 0 0 {name=l27 lab=out}
+C {devices/lab_pin.sym} 960 250 0 0 {name=l28 lab=vss}
+T {wire load to next stage and arbiter} 920 270 0 0 0.2 0.2 {}

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the
+run that showed them. All runs were at the typical corner (tt, 1.2 V, 27 C) unless named.
+
+Starver above the switch
+------------------------
+
+A first ``buf_starved`` put the starving NMOS between the output and the switching NMOS.
+In a six-stage chain the first inverter's output was kicked to 1.46 V by the rising input,
+and the starved pull-down then took about 350 ps, so one stage was far too slow to lock.
+The starver's gate capacitance coupled the edge into the output, and its source sat near
+``vbn - Vt`` between edges. The starver now sits at the bottom of the stack, as planned.
+
+Large starver absorbed the edge
+-------------------------------
+
+With the starver at the bottom and sized 2 um by 4 um, ``t1 - t2`` was only 11 ps per stage at
+``vbn`` = 0.5 V in the six-stage chain run, against 62.5 ps needed. Between edges the starver is
+in triode with no drain voltage, so its whole gate-to-channel capacitance hangs on the inner
+node and takes the output's charge at the start of the edge. The starver is now 1.8 um by
+2.25 um (W L of 4 um2, W/L of 0.8) under a 1.0 um switch. Lock then falls near ``vbn`` =
+0.65 V with an effective gm/I of about 6 /V.
+
+Kit cells take the output first
+-------------------------------
+
+The first ``tdc_core`` wired ``sg13g2_buf_2`` and ``sg13g2_buf_4`` as input first. The kit
+cells' ports are ``X A VDD VSS``, so the clock buffer fought its own input, ``clk_i`` sat at
+0.59 V and the replica launch never toggled. The buffers now list the output first.
+
+Operating point with the supply on
+----------------------------------
+
+With ``vdd`` on at t = 0 the operating point of the core failed (gmin and source stepping
+both failed), and the transient started from an undefined state. The benches now ramp ``vdd``
+and ``ibias`` from zero over 2 ns, where the operating point is trivial.
+
+Preset current too low
+----------------------
+
+With 1.2 kOhm of degeneration and a 40 um PMOS mirror, ``vctrl`` at ``vdd`` gave
+``32(t1 - t2)`` = 0.80 T at tt and 0.91 T at ss_hot in the static map runs (``vctrl`` from a
+source, one edge through the measurement line). The degenerated NMOS fell into triode under
+the mirror and clamped the current, so the preset barely started on the right side of lock.
+The degeneration is now 600 Ohm under a 20 um NMOS and an 80 um mirror. The same runs then
+give 0.30 T (tt), 0.38 T (ss_hot), 0.78 T (ss_cold) and 0.23 T (ff_cold) at the preset.
+
+Fixed buffer slower than budgeted
+---------------------------------
+
+The plan budgeted ``t2`` near 60 ps. With the matched series device the fixed buffer measures
+113 ps at tt and 193 ps at ss_hot in the static map runs, so ``32 t1`` at lock reaches about
+8.2 ns at ss_hot. Start and stop must therefore stay high for 10 ns, not 6.5 ns, and the bench
+driver was changed to match.
+
+Main bench too slow with gear integration
+-----------------------------------------
+
+A 30 ns slice of ``tdc_tran`` took 6.5 minutes of CPU with ``method=gear`` and ``reltol=1e-4``
+and 2.3 minutes with trapezoidal integration, default tolerances and KLU. The benches use the
+latter.

@@ -1,0 +1,234 @@
+Lock sequencer and read-out
+===========================
+
+The logic of the TDC is one block, ``tdc_ctrl``, made of the lock sequencer and the
+read-out. It runs on the 500 MHz reference clock ``clk``, except for the capture register of
+the read-out, which is clocked by the measurement line strobe. ``rst_n`` resets every flop
+asynchronously and is released through a two-flop synchroniser on ``clk``.
+
+Lock sequence
+-------------
+
+The replica line makes one phase decision every two clock periods. The phase detector drives
+the charge pump directly with ``dir``, so the logic never closes the loop itself. It only
+watches the decisions, picks the pump gear and decides when the loop is locked.
+
+A decision reaches the logic as a level change on ``tick``, about 1.5 ns after ``dir`` has
+settled. ``tick`` and ``dir`` pass matched two-flop synchronisers, and either edge of the
+synchronised ``tick`` counts as one decision. The ``dir`` taken with it is the one sampled on
+the clock edge that first caught the new ``tick`` level, so it is at most one period old. A
+reversal is a decision whose ``dir`` differs from that of the decision before it.
+
+After reset or a loss of lock the sequencer holds the loop in PRESET, where the preset switch
+pulls ``vctrl`` to the shortest delay. It then releases the loop in gear 64. The first reversal
+steps the pump to gear 8, and the second reversal, made in gear 8, moves to TRACK in gear 1.
+Four reversals in gear 1 flag lock.
+
+A new gear takes a while to act on the replica line (synchroniser latency, the pump pulse, the
+bias lag and the line transit), so we ignore the next three decisions after every gear change
+for reversal counting. The ignored decisions still update the reference ``dir``, and the next
+reversal is judged against the last ignored one. For example, with the pattern below the
+sequencer steps to gear 8 at decision 9, ignores 10 to 12, enters TRACK at decision 14,
+ignores 15 to 17, and locks at decision 23::
+
+    decision  1........9  10 11 12  13 14  15 16 17  18 19 20 21 22 23
+    dir       0 ...... 1   0  1  0   0  1   0  1  1   1  0  1  1  0  1
+    counted       rev     (ignored)     rev  (ignored)   rev rev    rev rev
+
+Every state after PRESET has a time-out on decisions without a counted reversal, and each
+time-out goes back to PRESET. The counts are of decisions, not of clock cycles, so a stopped
+``tick`` changes nothing and the sequencer resumes where it stopped. PRESET itself counts clock
+cycles.
+
+.. list-table:: States
+   :header-rows: 1
+
+   * - State
+     - preset
+     - cp_en
+     - Gear
+     - locked
+     - Leaves
+   * - PRESET
+     - 1
+     - 0
+     - 64
+     - 0
+     - to ACQUIRE 16 cycles after it is entered, with ``rst_n`` high
+   * - ACQUIRE
+     - 0
+     - 1
+     - 64, then 8
+     - 0
+     - to TRACK at the second reversal, to PRESET at the 60th decision without a reversal
+   * - TRACK
+     - 0
+     - 1
+     - 1
+     - 0
+     - to LOCKED at the fourth reversal, to PRESET at the 32nd decision without a reversal
+   * - LOCKED
+     - 0
+     - 1
+     - 1
+     - 1
+     - to PRESET at the 16th decision without a reversal
+
+The first decision after release only sets the reference, and the decision counts start again
+at every counted reversal and at every state change. After reset, PRESET lasts 16 cycles from
+the synchronised release, which is 17 rising ``clk`` edges after ``rst_n`` rises. After a loss
+of lock ``preset`` is high for exactly 16 cycles. A ``tick`` edge changes the registered outputs
+two periods after the first ``clk`` edge that sees it, so 4 to 6 ns later.
+
+The numbers are localparams at the top of ``rtl/tdc_sequencer.sv``. All outputs to the analog
+side come straight from flip-flops to keep glitches off the pump and the preset switch.
+
+Read-out
+--------
+
+On the rising edge of ``strobe`` the read-out captures ``q[31:0]`` and toggles a flag. The flag
+crosses to the ``clk`` domain through a two-flop synchroniser. When it changes, the ``clk``
+domain counts the ones of the held sample, saturates the count at 31, takes ``overflow`` from
+``q31`` and pulses ``valid`` for one cycle. ``valid`` rises two periods after the first ``clk``
+edge that follows the strobe. For example, ``q = 0x0000_00ff`` reads as code 8, and all ones
+read as code 31 with overflow.
+
+The captured sample stays in its register for at least two ``clk`` cycles before it is read,
+so the path from the strobe register into ``code`` and ``overflow`` is a crossing that the flow
+should time as a multicycle or false path, with ``strobe`` as its own asynchronous clock.
+Strobes must come at least four ``clk`` cycles apart (the driver keeps 10 ns). The
+strobe-domain flops are reset by the synchronised reset, which is safe because no conversion
+runs until the loop is locked.
+
+While ``locked`` is low the read-out is blanked: ``valid`` stays low and ``code`` and
+``overflow`` are held at 0. Because ``valid`` is made in the ``clk`` domain, no code is
+delivered while the clock is stopped. A strobe seen during the stop is delivered once the clock
+returns.
+
+.. list-table:: Ports of tdc_ctrl
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 500 MHz reference clock
+   * - rst_n
+     - in
+     - Asynchronous reset, active low, released on ``clk``
+   * - tick
+     - in
+     - Toggles once per replica decision
+   * - dir
+     - in
+     - Phase detector decision (1 when the stop edge reached the replica line end first)
+   * - strobe
+     - in
+     - Measurement line strobe, rising after every ``q`` has settled
+   * - q[31:0]
+     - in
+     - Measurement line arbiters
+   * - preset
+     - out
+     - Preset switch on (PRESET)
+   * - cp_en
+     - out
+     - Charge pump enable, low in PRESET
+   * - gear64, gear8, gear1
+     - out
+     - One-hot pump gear
+   * - locked
+     - out
+     - Loop locked
+   * - valid
+     - out
+     - One ``clk`` period per new code
+   * - code[4:0]
+     - out
+     - Ones of ``q``, saturated at 31
+   * - overflow
+     - out
+     - ``q31`` of the sample, the interval is beyond the line
+
+Transient benches
+-----------------
+
+In ngspice the logic runs in d_cosim on Icarus, wrapped with a conversion driver in
+``tdc_bench_top``. ``benches/tdc_logic.inc`` holds the bridges, the d_cosim instance and a kit
+``sg13g2_buf_1`` behind every output, and its header gives the bit map of the d_cosim ports.
+The model is built from the project root with::
+
+    iverilog -g2012 -o build/rtl/tdc_bench_top.vvp benches/tdc_bench_top.sv \
+        benches/tdc_driver.sv rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
+
+ivlng advances Icarus in ticks of the global time precision and places every output at the
+Icarus time of the change plus the d_cosim delay. The driver files use ``1ps / 1fs``, so the
+start and stop edges are placed to the femtosecond, which the half-picosecond steps at the end
+of the bisection need. Icarus ports carry at most 32 bits through ivlng, so the inputs take two
+vectors (``din[4:0]`` and ``q[31:0]``).
+
+We keep the d_cosim delay at 10 ps. With 100 ps a whole stop pulse went missing in the smoke
+run, and the conversion at -128 ps read 31 with overflow. With 1 ps the edges were placed
+correctly, but ivlng reported sub-picosecond time reversals at most conversions. At 10 ps such a
+report is rare (one in the run with a tstep of 25 ps).
+
+Note that ngspice can stop the smoke deck with "Timestep too small" at ``vss#branch``. It did so
+with a tstep of 5 ps (also with ``method=gear`` and ``reltol=1e-4``) and with 33 ps, while 20,
+25, 40, 50 and 100 ps ran through. The deck uses 50 ps.
+
+The driver waits 20 ns after ``locked`` rises, then converts the zero interval, bisects the
+first code edge between -128 ps and +256 ps to 2 ps or less, reads the intervals 100, 357, 614,
+871, 1129, 1386, 1643 and 1900 ps, reads 2300 ps (which must overflow), idles 20 ns and raises
+``done``. Each conversion raises ``start`` at t0 and ``stop`` at t0 + x, holds both high for
+6.5 ns, and the next one starts 2 ns after ``valid`` and at least 10 ns after the previous start.
+If ``locked`` has not risen 2 us after ``rst_n``, the driver reports it and raises ``done``.
+Each event is printed on one line:
+
+.. list-table:: Driver output
+   :header-rows: 1
+
+   * - Line
+     - Printed when
+   * - ``tdc_event release t_ns=T``
+     - ``preset`` falls
+   * - ``tdc_event locked t_ns=T``
+     - ``locked`` rises
+   * - ``tdc_event unlock t_ns=T``
+     - ``locked`` falls
+   * - ``tdc_conv kind=K x_ps=X code=C overflow=O t_start_ns=T t_valid_ns=V``
+     - a conversion is read (K is zero, bisect, interval or beyond)
+   * - ``tdc_edge low_ps=L high_ps=H x_ps=X``
+     - the bisection ends, with X the middle of the last bracket
+   * - ``tdc_event idle from_ns=F to_ns=T``
+     - the idle time starts
+   * - ``tdc_event done t_ns=T``
+     - ``done`` rises
+   * - ``tdc_error no_lock t_ns=T``
+     - no lock 2 us after reset
+   * - ``tdc_error edge_outside low_ps=L low_code=C high_ps=H high_code=C``
+     - the first code edge is not between the bisection ends (the intervals are still read)
+   * - ``tdc_error no_valid kind=K x_ps=X t_start_ns=T``
+     - no ``valid`` 40 ns after a start, which ends the run
+   * - ``tdc_error no_overflow x_ps=X code=C``
+     - the interval beyond the line did not overflow
+
+A deck ends the run on ``done`` with ``stop when v(done) > 0.6`` placed before ``tran``.
+
+Tests
+-----
+
+``tests/test_logic.py`` runs the Icarus testbenches in ``tests/logic`` and the smoke deck
+``tests/cases/logic_smoke.sp``. The testbench of ``tdc_ctrl`` repeats every case with the ``tick``
+edges at eleven phases after the rising ``clk`` edge (0, 1, 2, 250, 500, 999, 1000, 1001, 1500,
+1998 and 1999 ps) and with a seeded jitter of 150 ps. It checks the response time of each
+transition to the exact ``clk`` edge, so a count that is off by one decision fails. The reset
+testbench starts with every input unknown and fails on any unknown output. The bench-top
+testbench runs the driver against an ideal line in Icarus.
+
+The smoke deck stands in for the loop and the line with a few behavioural sources and runs the
+whole driver sequence in ngspice (about 20 s of CPU). It checks that every start to stop
+interval at the ``dac_bridge`` outputs matches the driver's x within 0.1 ps. To run it by hand,
+copy the deck into a folder with the kit's ``.spiceinit`` and a copy of ``tdc_logic.inc`` whose
+``$ROOT`` is replaced by a lower-case path to the project root, then run ``ngspice -b`` with
+``PDK=ihp-sg13g2``.

@@ -1,0 +1,355 @@
+"""Figures of the tdc_tran bench, read from its run folder."""
+
+import dataclasses
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from tdc import measure
+from tdc.waves import WaveformError, read_wrdata
+
+LOG = "run.log"
+REPLICA = ("replica.txt", ("v(sa_in)", "v(sa_end)", "v(sb_in)", "v(sb_end)", "v(q_end)", "v(qb_end)", "v(strobe)"))
+BIAS = ("bias.txt", ("v(vctrl)", "v(vbn)"))
+SUPPLY = ("supply.txt", ("v(vdd)", "i(vdd)"))
+MEASUREMENT = ("measurement.txt", ("v(strobe)", "v(q31)", "v(qb_end)"))
+
+GLITCH = 100e-12
+# The lag is fitted over the first ten decisions after release, where gear 64
+# moves vctrl in large steps and vbn stays in a nearly linear range.
+BIAS_WINDOW = 40e-9
+INTERVALS = 8
+
+EVENTS = {
+    "release": ("t_ns",),
+    "locked": ("t_ns",),
+    "unlock": ("t_ns",),
+    "done": ("t_ns",),
+    "idle": ("from_ns", "to_ns"),
+}
+CONVERSION_FIELDS = ("kind", "x_ps", "code", "overflow", "t_start_ns", "t_valid_ns")
+KINDS = ("zero", "bisect", "interval", "beyond")
+
+FIGURES = (
+    "lock_error_pct", "lock_cycles", "launch_skew_ps", "capture_margin_ps", "capture_margin_meas_ps", "bias_lag_ns",
+    "interval_error_lsb", "codes_read", "overflow_read", "power_mw",
+)
+
+
+# Driver log
+
+@dataclasses.dataclass(frozen=True)
+class Conversion:
+    kind: str
+    reading: measure.Reading
+    start: float
+    valid: float
+
+
+@dataclasses.dataclass
+class DriverLog:
+    events: dict = dataclasses.field(default_factory=lambda: {name: [] for name in EVENTS})
+    conversions: list = dataclasses.field(default_factory=list)
+    errors: list = dataclasses.field(default_factory=list)
+    garbled: list = dataclasses.field(default_factory=list)
+
+    def times(self, name):
+        return [fields[0] for fields in self.events[name]]
+
+    def of_kind(self, *kinds):
+        return [conversion for conversion in self.conversions if conversion.kind in kinds]
+
+
+def parse_driver_log(text):
+    """Collect the driver's tdc_event, tdc_conv and tdc_error records, in seconds.
+
+    Records are found anywhere in a line, and two records run together on
+    one line are split, because the simulator's and the driver's output
+    share one stream. A record that does not parse is kept in garbled.
+    """
+    log = DriverLog()
+    for number, line in enumerate(text.splitlines(), start=1):
+        starts = [match.start() for match in re.finditer(r"tdc_(?:event|conv|error)\b", line)]
+        for begin, end in zip(starts, starts[1:] + [len(line)]):
+            record = line[begin:end].strip()
+            try:
+                _parse_record(record, log)
+            except ValueError as error:
+                log.garbled.append(f"{LOG} line {number}: {error}: {record}")
+    return log
+
+
+def _parse_record(record, log):
+    tag, _, rest = record.partition(" ")
+    if tag == "tdc_error":
+        log.errors.append(rest.strip())
+        return
+
+    if tag == "tdc_event":
+        name, _, rest = rest.strip().partition(" ")
+        if name not in EVENTS:
+            raise ValueError(f"unknown event '{name}'")
+        fields = _fields(rest, EVENTS[name])
+        log.events[name].append(tuple(_number(fields[key]) * 1e-9 for key in EVENTS[name]))
+        return
+
+    fields = _fields(rest, CONVERSION_FIELDS)
+    if fields["kind"] not in KINDS:
+        raise ValueError(f"unknown conversion kind '{fields['kind']}'")
+    overflow = _integer(fields["overflow"])
+    if overflow not in (0, 1):
+        raise ValueError(f"overflow={fields['overflow']}")
+    reading = measure.Reading(_number(fields["x_ps"]) * 1e-12, _integer(fields["code"]), bool(overflow))
+    start, valid = (_number(fields[key]) * 1e-9 for key in ("t_start_ns", "t_valid_ns"))
+    log.conversions.append(Conversion(fields["kind"], reading, start, valid))
+
+
+def _fields(text, required):
+    pairs = re.findall(r"(\w+)=\s*(\S+)", text)
+    leftover = re.sub(r"(\w+)=\s*(\S+)", "", text).strip()
+    if leftover:
+        raise ValueError(f"unexpected text '{leftover}'")
+    fields = dict(pairs)
+    missing = [key for key in required if key not in fields]
+    if missing:
+        raise ValueError(f"missing {', '.join(missing)}")
+    return fields
+
+
+def _number(token):
+    value = float(token)
+    if not math.isfinite(value):
+        raise ValueError(f"'{token}' is not a finite number")
+    return value
+
+
+def _integer(token):
+    if not re.fullmatch(r"[-+]?\d+", token):
+        raise ValueError(f"'{token}' is not an integer")
+    return int(token)
+
+
+def check_log(log):
+    """What keeps the log from giving every figure, as a list of messages."""
+    # A missed overflow is a reading, printed as overflow_read = 0, not a broken run.
+    problems = [f"driver reported: {text}" for text in log.errors if not text.startswith("no_overflow")] + list(log.garbled)
+    for name, meaning in (("release", "release from PRESET"), ("locked", "lock"), ("done", "end of the run"),
+                          ("idle", "idle window")):
+        if not log.events[name]:
+            problems.append(f"missing: {meaning} (tdc_event {name})")
+    for name in ("done", "idle"):
+        if len(log.events[name]) > 1:
+            problems.append(f"tdc_event {name} appears {len(log.events[name])} times")
+
+    locks, unlocks = log.times("locked"), log.times("unlock")
+    if locks and unlocks and max(unlocks) > max(locks):
+        problems.append(f"lock lost at {max(unlocks) * 1e9:.3f} ns and not regained")
+
+    intervals = log.of_kind("interval")
+    if len(intervals) != INTERVALS:
+        problems.append(f"missing: {INTERVALS} interval conversions expected, {len(intervals)} found")
+    if not log.of_kind("beyond"):
+        problems.append("missing: conversion beyond the line (kind=beyond)")
+    try:
+        measure.code_edge([conversion.reading for conversion in log.of_kind("zero", "bisect")])
+    except measure.MeasureError as error:
+        problems.append(f"missing: bisection result ({error})")
+    if locks:
+        early = [conversion for conversion in log.conversions if conversion.start < min(locks)]
+        if early:
+            problems.append(f"{len(early)} conversions start before lock")
+    return problems
+
+
+# Figures
+
+class Run:
+    """One tdc_tran run folder and the figures taken from it."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.figures = {}
+        self.problems = []
+        self.notes = []
+
+    def collect(self):
+        log_path = os.path.join(self.folder, LOG)
+        try:
+            with open(log_path, encoding="utf-8", errors="replace") as file:
+                log = parse_driver_log(file.read())
+        except OSError as error:
+            self.problems.append(f"missing: {log_path} ({error.strerror})")
+            return
+        self.problems += check_log(log)
+        done = log.times("done")[-1] if log.events["done"] else None
+
+        supply = self._waves(SUPPLY, done)
+        if supply is None:
+            self.problems.append("no supply voltage, so no edge threshold and no power")
+        else:
+            threshold = float(np.median(supply["v(vdd)"])) / 2
+            self._replica(log, threshold, done)
+            self._measurement(threshold, done)
+            self._power(log, supply)
+        self._bias(log)
+        self._intervals(log)
+
+    def _waves(self, spec, done):
+        name, vectors = spec
+        try:
+            waves = read_wrdata(os.path.join(self.folder, name), vectors)
+        except WaveformError as error:
+            self.problems.append(str(error))
+            return None
+        if done is not None and waves.stop < done - 1e-12:
+            self.problems.append(f"{name} ends at {waves.stop * 1e9:.3f} ns, before the run's end at {done * 1e9:.3f} ns")
+            return None
+        return waves
+
+    def _replica(self, log, threshold, done):
+        waves = self._waves(REPLICA, done)
+        if waves is None:
+            return
+        edges = {name: measure.crossings(waves.time, waves[name], threshold, "rise", GLITCH) for name in REPLICA[1]}
+        decisions = measure.replica_decisions(edges["v(sa_in)"], edges["v(sa_end)"], edges["v(sb_in)"], edges["v(sb_end)"])
+        if done is not None:
+            decisions = decisions.select(decisions.start <= done)
+        complete = np.isfinite(decisions.difference)
+        if complete.any():
+            missing = int(np.sum(~complete[: np.flatnonzero(complete)[-1]]))
+            if missing:
+                self.notes.append(f"{missing} decisions before the last complete one lack an edge and are left out")
+
+        try:
+            self.figures["lock_error_pct"] = measure.lock_error_pct(decisions)
+        except measure.MeasureError as error:
+            self.problems.append(f"lock error: {error}")
+        if log.events["release"]:
+            release = log.times("release")[0]
+            try:
+                self.figures["lock_cycles"] = measure.lock_cycles(decisions, release)
+            except measure.NotSettled as error:
+                self.figures["lock_cycles"] = math.inf
+                self.notes.append(f"lock never settled: {error} ({error.last_outside * 1e9:.3f} ns)")
+            except measure.MeasureError as error:
+                self.problems.append(f"lock cycles: {error}")
+        try:
+            self.figures["launch_skew_ps"] = measure.launch_skew(decisions) * 1e12
+        except measure.MeasureError as error:
+            self.problems.append(f"launch skew: {error}")
+
+        strobe = edges["v(strobe)"]
+        if done is not None:
+            strobe = strobe[strobe <= done]
+        settled = np.concatenate((edges["v(q_end)"], edges["v(qb_end)"]))
+        margins = measure.capture_margins(strobe, settled)
+        if np.isfinite(margins).any():
+            self.figures["capture_margin_ps"] = float(np.nanmin(margins)) * 1e12
+            if not np.isfinite(margins).all():
+                self.notes.append(f"{int(np.sum(~np.isfinite(margins)))} strobe edges had no arbiter decision near them")
+        else:
+            self.problems.append("capture margin: no strobe edge with an arbiter decision near it")
+
+    def _measurement(self, threshold, done):
+        waves = self._waves(MEASUREMENT, done)
+        if waves is None:
+            return
+        edges = {name: measure.crossings(waves.time, waves[name], threshold, "rise", GLITCH) for name in MEASUREMENT[1]}
+        settled = np.concatenate((edges["v(q31)"], edges["v(qb_end)"]))
+        margins = measure.capture_margins(edges["v(strobe)"], settled)
+        if np.isfinite(margins).any():
+            self.figures["capture_margin_meas_ps"] = float(np.nanmin(margins)) * 1e12
+        else:
+            self.problems.append("measurement capture margin: no strobe edge with an arbiter decision near it")
+
+    def _bias(self, log):
+        if not log.events["release"]:
+            return
+        waves = self._waves(BIAS, log.times("done")[-1] if log.events["done"] else None)
+        if waves is None:
+            return
+        release = log.times("release")[0]
+        inside = (waves.time >= release) & (waves.time <= release + BIAS_WINDOW)
+        try:
+            lag = measure.first_order_lag(waves.time[inside], waves["v(vctrl)"][inside], waves["v(vbn)"][inside])
+        except measure.MeasureError as error:
+            self.problems.append(f"bias lag: {error}")
+            return
+        self.figures["bias_lag_ns"] = lag.time_constant * 1e9
+        if lag.fit < 0.9:
+            self.notes.append(f"the first-order lag explains only {lag.fit:.0%} of vbn after release")
+
+    def _intervals(self, log):
+        intervals = log.of_kind("interval")
+        beyond = log.of_kind("beyond")
+        try:
+            edge = measure.code_edge([conversion.reading for conversion in log.of_kind("zero", "bisect")])
+            error, read = measure.interval_figures([conversion.reading for conversion in intervals], edge)
+        except measure.MeasureError:
+            return
+        self.figures["interval_error_lsb"] = error
+        self.figures["codes_read"] = read
+        if beyond:
+            self.figures["overflow_read"] = int(all(conversion.reading.overflow for conversion in beyond))
+
+    def _power(self, log, supply):
+        if not log.events["idle"]:
+            return
+        power = measure.supply_power(supply["v(vdd)"], supply["i(vdd)"])
+        idle = log.events["idle"][-1]
+        starts = sorted(conversion.start for conversion in log.conversions) + [idle[0]]
+        windows = []
+        for conversion in log.of_kind("interval"):
+            following = [start for start in starts if start > conversion.start]
+            if not following:
+                self.problems.append(f"power: the conversion at {conversion.start * 1e9:.3f} ns comes after the idle window")
+                return
+            windows.append((conversion.start, following[0]))
+        try:
+            figure = measure.power_figure(supply.time, power, idle, windows)
+        except measure.MeasureError as error:
+            self.problems.append(f"power: {error}")
+            return
+        self.figures["power_mw"] = figure.total * 1e3
+
+
+def _format(value):
+    if isinstance(value, int):
+        return str(value)
+    if math.isinf(value):
+        return "inf"
+    return f"{value:.6g}"
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if len(arguments) > 1 or not folder:
+        print("usage: python3 -m tdc.tran_post RUN_DIR (or SIGNOFF_DIR set)", file=sys.stderr)
+        return 2
+    if not os.path.isdir(folder):
+        print(f"error: no run folder {folder}")
+        return 1
+
+    run = Run(folder)
+    run.collect()
+    if not run.problems:
+        run.problems += [f"no figure for {name}" for name in FIGURES if name not in run.figures]
+    for note in run.notes:
+        print(f"note: {note}")
+    if run.problems:
+        for problem in run.problems:
+            print(f"error: {problem}")
+        withheld = ", ".join(f"{name} {_format(run.figures[name])}" for name in FIGURES if name in run.figures)
+        print(f"tdc_tran post: run incomplete, no figures reported (withheld: {withheld or 'none'})")
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {_format(run.figures[name])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+// Runs tdc_bench_top in Icarus with an ideal loop and line, to check the driver's sequence.
+
+`timescale 1ps / 1fs
+
+module tb_bench_top;
+
+    localparam real LSB = 62.5;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        tick = 1'b0;
+    logic        dir = 1'b0;
+    logic        strobe = 1'b0;
+    logic [31:0] q = '0;
+    wire  [15:0] dout;
+
+    tdc_bench_top top (
+        .din  ({clk, rst_n, tick, dir, strobe}),
+        .q    (q),
+        .dout (dout)
+    );
+
+    wire start = dout[2];
+    wire stop  = dout[1];
+    wire done  = dout[0];
+
+    // Options
+    int  hold_dir  = 0;
+    int  offset_ps = 0;
+    int  seed      = 3;
+
+    int checks = 0, failures = 0;
+
+    task automatic verify(input bit condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL case=bench_top t_ns=%.3f %s", $realtime / 1000.0, what);
+        end
+    endtask
+
+    // Clock and reset
+    always #(1000.0) clk = ~clk;
+
+    initial #(20_321.0) rst_n = 1'b1;
+
+    // Replica: start-first until 120 ns, then a reversal at every decision
+    initial begin
+        #(777.0);
+        forever begin
+            #(2500.0);
+            if (hold_dir == 0 && $realtime > 120_000.0)
+                dir = ~dir;
+            #(1500.0) tick = ~tick;
+        end
+    end
+
+    // Line: q[k] is set when the interval exceeds k + 1 LSB, and strobe rises 2.5 ns after start
+    real start_rise = 0.0, stop_rise = 0.0, start_fall = 0.0, stop_fall = 0.0;
+    int  conversions = 0;
+
+    always @(posedge stop) stop_rise = $realtime;
+
+    always @(negedge stop) if ($realtime > 0.0) begin
+        stop_fall = $realtime;
+        verify(stop_fall - stop_rise > 9999.999 && stop_fall - stop_rise < 10000.001,
+               "stop stays high 10 ns");
+    end
+
+    always @(negedge start) if ($realtime > 0.0) begin
+        start_fall = $realtime;
+        verify(start_fall - start_rise > 9999.999 && start_fall - start_rise < 10000.001,
+               "start stays high 10 ns");
+    end
+
+    always @(posedge start) begin
+        real interval;
+
+        start_rise = $realtime;
+        conversions++;
+        #(2500.0);
+        interval = stop === 1'b1 ? stop_rise - start_rise : 1.0e6;
+        for (int stage = 0; stage < 32; stage++)
+            q[stage] = interval - offset_ps > (stage + 1) * LSB;
+        $display("line index=%0d x_ps=%.3f start_ns=%.4f", conversions, interval,
+                 start_rise / 1000.0);
+        strobe = 1'b1;
+        #(1000.0) q = $random(seed);
+        #(2000.0) strobe = 1'b0;
+    end
+
+    initial begin
+        if ($value$plusargs("hold_dir=%d", hold_dir)) ;
+        if ($value$plusargs("offset_ps=%d", offset_ps)) ;
+        $display("case name=bench_top hold_dir=%0d offset_ps=%0d", hold_dir, offset_ps);
+
+        fork
+            wait (done === 1'b1);
+            #(3_000_000.0);
+        join_any
+        disable fork;
+        verify(done === 1'b1, "done within 3 us");
+        #(5000.0);
+        $display("RESULT bench=tb_bench_top checks=%0d failures=%0d", checks, failures);
+        $finish;
+    end
+
+endmodule
