@@ -16,20 +16,24 @@ from tdc.waves import WaveformError, read_wrdata  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-EDGE = 1e-9
+EDGE = 0.5e-9
 RAMP = 50e-12
-STOP = 16e-9
-STEP = 20e-12
+STOP = 30e-9
 
-# Starting points and bounds of the search
+# Gear at reltol 1e-4 with steps of at most 5 ps keeps 32(t1 - t2) within 0.1% of a
+# run at reltol 1e-5 and 2 ps. A 20 ps cap reads it 0.4% short.
+STEP = 5e-12
+
+# The replica locks near 0.63 V at tt, where 32(t1 - t2) moves about 6 ns per volt
 FIRST = 0.65
-SECOND = 0.75
+SECOND = 0.60
 LOWEST = 0.3
 RUNS = 6
 
-# The operating point is vbn itself, so a drift before the edge means the op failed
+# vbn comes from the operating point and must hold still until the edge
 DRIFT = 1e-4
 
+DIGITS = {"vctrl_lock_v": 6, "t1_ps": 3, "t2_ps": 3, "inl_max_lsb": 4, "stage_dnl_max_lsb": 4, "gain_error_pct": 4}
 LINES = {"measurement": "xmeas", "replica": "xrep"}
 NODES = [f"v({instance}.{chain}{k})" for instance in LINES.values() for chain in "ab" for k in range(STAGES + 1)]
 
@@ -63,7 +67,8 @@ xrep start_r stop_r {rep_q} rep_qb_end rep_strobe vbn vdd vss tdc_line
 
 .control
 set num_threads=1
-save {nodes} v(vbn)
+save {nodes} v(vbn) v(xmeas.a33) v(xrep.a33)
+stop when v(xmeas.a33) > {high:.4g} when v(xrep.a33) > {high:.4g}
 tran {step:.4g} {stop:.4g}
 set wr_singlescale
 set wr_vecnames
@@ -109,11 +114,14 @@ def simulate(folder, paths, vdd, vctrl, run):
     header, netlist, stdcells = paths
     deck.write_text(DECK.format(
         vctrl=vctrl, header=header, netlist=netlist, stdcells=stdcells, root=ROOT, vdd=vdd,
-        edge=EDGE, edge_end=EDGE + RAMP, step=STEP, stop=STOP, data=data.name, nodes=" ".join(NODES),
+        edge=EDGE, edge_end=EDGE + RAMP, high=0.9 * vdd, step=STEP, stop=STOP, data=data.name, nodes=" ".join(NODES),
         meas_q=" ".join(f"meas_q{k}" for k in range(STAGES)), rep_q=" ".join(f"rep_q{k}" for k in range(STAGES))))
 
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    except OSError as error:
+        fail(f"ngspice did not start: {error}")
     text = log.read_text(errors="replace")
     failures = mismatch.log_failures(text)
     if done.returncode != 0:
@@ -153,7 +161,7 @@ def main():
 
     locked = search.points[-1][0]
     for name, value in mismatch.figures(timing["measurement"], timing["replica"], locked).items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.{DIGITS[name]}f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s in {run} runs")

@@ -86,11 +86,37 @@ C {devices/lab_pin.sym} 300 220 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 340 250 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l24 lab=vss}
 T {same device as the starver, gate at vdd, so stacks and junctions match} 280 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 220 0 0 {name=C1 model=cparasitic C=0.4f spiceprefix=X}
-C {devices/lab_pin.sym} 640 190 0 0 {name=l25 lab=mid}
-C {devices/lab_pin.sym} 640 250 0 0 {name=l26 lab=vss}
-T {wire load, inner node} 600 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 220 0 0 {name=C2 model=cparasitic C=1.2f spiceprefix=X}
-C {devices/lab_pin.sym} 960 190 0 0 {name=l27 lab=out}
-C {devices/lab_pin.sym} 960 250 0 0 {name=l28 lab=vss}
-T {wire load to next stage and arbiter} 920 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=MPL
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 250 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l26 lab=mid}
+C {devices/lab_pin.sym} 660 190 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 660 220 0 0 {name=l28 lab=vdd}
+T {dummy arbiter input, so mid loads like out} 600 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 220 0 0 {name=MNL
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 190 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l30 lab=mid}
+C {devices/lab_pin.sym} 980 250 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 980 220 0 0 {name=l32 lab=vss}
+T {dummy arbiter input, so mid loads like out} 920 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C1 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l33 lab=mid}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l34 lab=vss}
+T {same wire load as out, rising and falling edges match} -40 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 320 440 0 0 {name=C2 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 320 410 0 0 {name=l35 lab=out}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l36 lab=vss}
+T {wire load to next stage and arbiter} 280 490 0 0 0.2 0.2 {}

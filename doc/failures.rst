@@ -61,3 +61,18 @@ Main bench too slow with gear integration
 A 30 ns slice of ``tdc_tran`` took 6.5 minutes of CPU with ``method=gear`` and ``reltol=1e-4``
 and 2.3 minutes with trapezoidal integration, default tolerances and KLU. The benches use the
 latter.
+
+Replica strobe lost its low phase
+---------------------------------
+
+In the first loop run (tt, ``tdc_tran`` with the measurement line left out, 400 ns) the replica
+strobe was high for about 3.2 ns and low for 0.8 ns instead of 2 ns each, and the pump stopped
+200 ns after release with ``vctrl`` at 0.75 V and the loop unlocked. Inside each buffer the
+starved pull-down of a rising edge drove the lightly loaded inner node, while that of a falling
+edge drove the output with the next stage and an arbiter on it, so falling edges lagged by
+about 30 ps a stage. The one-shot was ``strobe`` AND NOT(``strobe`` delayed by 1.4 ns), which
+gives no pulse once the low phase is shorter than its delay, and without pulses there were no
+decisions and no time-out either. Two fixes went in. The inner node of both buffers now
+carries a dummy arbiter input and the same wire load as the output, so both edges see the same
+load. The one-shot is now a kit flop set by the strobe edge and cleared by NAND(``pulse``,
+``pulse`` delayed), which depends only on the edge and lets go as soon as the pulse ends.

@@ -179,15 +179,26 @@ _FAILURE = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|no such vector|"
     r"unable to open|cannot open|could not find|undefined parameter|too (few|many) parameters|is not a valid|"
     r"transient op",
-    re.I | re.M)
+    re.I)
+_ENDED = re.compile(r"^\s*doAnalyses:|simulation interrupted", re.I)
+_PAUSED = re.compile(r"condition met: stop", re.I)
 
 
 def log_failures(text):
     """Lines of an ngspice log that void its results.
 
     The transient fallback of the operating point counts as a failure,
-    because it leaves the arbiters and vbn unsettled at t = 0.
+    because it leaves the arbiters and vbn unsettled at t = 0. A transient
+    that ends early is a failure unless a stop condition ended it. After
+    such a stop, ngspice can repeat a stale message from the gmin stepping
+    of the operating point (too many iterations), which is then harmless.
     """
     if not text.strip():
         return ["the log is empty"]
-    return [line.strip() for line in text.split("\n") if _FAILURE.search(line)]
+    failures, paused = [], False
+    for line in text.split("\n"):
+        if _PAUSED.search(line):
+            paused = True
+        elif _FAILURE.search(line) or _ENDED.search(line) and not paused:
+            failures.append(line.strip())
+    return failures

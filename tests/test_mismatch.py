@@ -250,6 +250,22 @@ def test_failed_run_is_caught(line):
     assert mismatch.log_failures(CLEAN_LOG + line + "\n") == [line]
 
 
+STOPPED = """\
+136: condition met: stop  when v(xmeas.a33) > 1.08 when v(xrep.a33) > 1.08
+doAnalyses: Too many iterations without convergence
+tran simulation interrupted
+"""
+
+
+def test_run_ended_by_its_stop_condition_passes():
+    assert mismatch.log_failures(CLEAN_LOG + STOPPED) == []
+
+
+def test_run_ended_without_its_stop_condition_fails():
+    ended = STOPPED.split("\n", 1)[1]
+    assert mismatch.log_failures(CLEAN_LOG + ended) == ended.strip().split("\n")
+
+
 def test_empty_log_fails():
     assert mismatch.log_failures(" \n") == ["the log is empty"]
 
