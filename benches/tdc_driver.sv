@@ -20,9 +20,9 @@ module tdc_driver (
     // All times in ps
     localparam real LOCK_TIMEOUT   = 2_000_000.0;
     localparam real LOCK_WAIT      = 20_000.0;
-    localparam real PULSE_WIDTH    = 10_000.0;
+    localparam real PULSE_WIDTH    = 12_000.0;
     localparam real VALID_TO_START = 2_000.0;
-    localparam real START_SPACING  = 16_000.0;
+    localparam real START_SPACING  = 20_000.0;
     localparam real VALID_TIMEOUT  = 40_000.0;
     localparam real IDLE_TIME      = 20_000.0;
     localparam real POLL_STEP      = 100.0;

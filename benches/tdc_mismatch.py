@@ -20,15 +20,15 @@ EDGE = 0.5e-9
 RAMP = 50e-12
 STOP = 30e-9
 
-# Gear at reltol 1e-4 with steps of at most 5 ps keeps 32(t1 - t2) within 0.1% of a
-# run at reltol 1e-5 and 2 ps. A 20 ps cap reads it 0.4% short.
+# Gear at reltol 1e-4 with steps of at most 5 ps reads 32(t1 - t2) within about 0.1% of
+# a run at reltol 1e-5 and 2 ps. A 20 ps cap reads it 0.4% short.
 STEP = 5e-12
 
-# The replica locks near 0.63 V at tt, where 32(t1 - t2) moves about 6 ns per volt
-FIRST = 0.65
-SECOND = 0.60
+# The two starting points bracket the typical lock (0.818 V)
+FIRST = 0.75
+SECOND = 0.85
 LOWEST = 0.3
-RUNS = 6
+RUNS = 8
 
 # vbn comes from the operating point and must hold still until the edge
 DRIFT = 1e-4

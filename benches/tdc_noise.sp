@@ -129,7 +129,7 @@ let vctrl_ceiling = 2 * v(half)
 * by about 2% against a 1 ps cap.
 while iterations < 12
   alter vctrl dc = $&vctrl_now
-  tran 10p 4n
+  tran 10p 8n
   meas tran start_first when v(a1)=v(half) rise=1
   meas tran start_last when v(a7)=v(half) rise=1
   meas tran stop_first when v(b1)=v(half) rise=1
@@ -148,7 +148,15 @@ while iterations < 12
       let vctrl_next = vctrl_now + 0.05
     end
   else
-    let vctrl_next = vctrl_now - lock_error * (vctrl_now - vctrl_previous) / (lock_error - error_previous)
+    * equal errors (a clamped step) would divide by zero, so take a fixed step instead
+    if lock_error = error_previous
+      let vctrl_next = vctrl_now - 0.05
+      if lock_error > 0
+        let vctrl_next = vctrl_now + 0.05
+      end
+    else
+      let vctrl_next = vctrl_now - lock_error * (vctrl_now - vctrl_previous) / (lock_error - error_previous)
+    end
   end
   if vctrl_next > vctrl_now + step_limit
     let vctrl_next = vctrl_now + step_limit

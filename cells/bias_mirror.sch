@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {10 uA reference diode} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MFL
 l=2u
-w=24u
-ng=12
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 lab=pin}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {floor 120 uA keeps the lines running at any vctrl} 280 50 0 0 0.2 0.2 {}
+T {floor 60 uA, 120 uA after the mirror, keeps the lines running at any vctrl} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MDG
 l=0.5u
 w=20u
@@ -59,7 +59,7 @@ m=1
 }
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l13 lab=src}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l14 lab=vss}
-T {600 Ohm degeneration, preset current near twice the lock current at ss} 920 50 0 0 0.2 0.2 {}
+T {600 Ohm degeneration, linear vctrl to current} 920 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPD
 l=0.5u
 w=80u
@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l18 lab=vdd}
 T {mirror input, wide for headroom at 1.08 V} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 220 0 0 {name=MPO
 l=0.5u
-w=80u
-ng=16
+w=160u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 340 250 0 0 {name=l19 lab=vbn}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l20 lab=pin}
 C {devices/lab_pin.sym} 340 190 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l22 lab=vdd}
-T {mirror output 1:1} 280 270 0 0 0.2 0.2 {}
+T {mirror output 1:2, the preset current reaches lock at ss and -40 C} 280 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MND
 l=2.25u
 w=28.8u

@@ -18,7 +18,7 @@ clock periods whether ``32 t1`` is shorter than ``T + 32 t2``. The phase detecto
 stop-first output on the replica strobe and opens the charge pump for a self-timed pulse of
 about 1.5 ns. Start first means ``32 (t1 - t2) < T``, so the pump lowers ``vctrl``, the
 starving current falls and ``t1`` grows. ``bias_mirror`` turns ``vctrl`` into a current through
-a degenerated NMOS, adds a floor from ``ibias``, and mirrors it into a diode of 16 starver
+a degenerated NMOS, adds a floor from ``ibias``, and mirrors it at 1:2 into a diode of 16 starver
 units that sets ``vbn`` for both lines.
 
 The sequencer presets ``vctrl`` to ``vdd`` (the shortest ``t1``), releases the loop in gear 64
@@ -50,13 +50,16 @@ Sizing
      - gm near 2 mS at lock keeps the bias lag within one decision
    * - degeneration
      - 600 Ohm rppd under a 20 um NMOS
-     - the preset current is about twice the lock current at ss and ff
+     - a nearly linear ``vctrl`` to current
+   * - PMOS mirror
+     - 80 um in, 160 um out, L 0.5 um
+     - the 1:2 ratio lets the preset current reach lock at ss, -40 C and 1.08 V
    * - floor
      - 120 uA from ``ibias``
      - keeps both lines running at any ``vctrl``
    * - pump units
      - 1.25, 10 and 80 uA
-     - gear 1 moves ``vctrl`` by 0.37 mV, about 3 ps of ``32 (t1 - t2)`` at tt
+     - gear 1 moves ``vctrl`` by 0.37 mV, about 1.5 ps of ``32 (t1 - t2)`` at tt
    * - loop filter ``C_F``
      - 58 um x 58 um cap_cmim, 5 pF
      - 
@@ -67,12 +70,25 @@ Sizing
 Headroom of the starved buffer
 ------------------------------
 
-HEADROOM
+The starving NMOS must stay a current source while the output it pulls down falls to the
+switching threshold. At ss, -40 C and 1.08 V, with ``vbn`` from ``bias_mirror`` at the lock
+point (0.69 V), the starved pull-down current stays within 10% of its saturated value down to an
+output of 0.27 V, and at the threshold (0.54 V) it is 98.8% of it. That leaves 0.27 V of headroom
+below the threshold. These figures come from ``make headroom`` on the schematic, a DC sweep of
+the output of one ``buf_starved``. Its ``vctrl`` of 0.864 V is the lock point that ``tdc_noise``
+found at ss_cold before the buffers' inner nodes got their matching load, so the figures are
+estimates until the deck takes its lock point from a search.
 
 Loop filter and bias
 --------------------
 
-LOOP
+The loop filter is one 5 pF ``cap_cmim`` on ``vctrl``. A pump pulse lasts about 1.5 ns at tt,
+so a gear-1 step (1.25 uA) moves ``vctrl`` by 0.37 mV, a gear-8 step by 3 mV and a gear-64 step
+by 24 mV. Near lock at tt, ``32 (t1 - t2)`` moves by about 4 ps per mV of ``vctrl`` (the loop run with the
+measurement line left out), so the gear-1 dither stays near 1.5 ps, well inside 2% of T (40 ps). The bias path from ``vctrl`` to
+``vbn`` is a degenerated NMOS (20 um, 600 Ohm), a 1:2 PMOS mirror and a diode of 16 starver
+units. The diode's gm near 2 mS against about 8 pF of starving gates and 1 pF of decoupling on
+``vbn`` keeps the lag within one decision.
 
 Results
 -------

@@ -66,7 +66,7 @@ test that covers it. Where that run does not exist yet, the row says so.
    * - The 1 LSB reading budget was spent by quantization, dither, launch skew and bisection.
      - moderate
      - Launch skew is held small by two identical kit flops with matched dummy loads, and the
-       gear-1 step is about 3 ps of ``32(t1 - t2)`` at tt.
+       gear-1 step is about 1.5 ps of ``32 (t1 - t2)`` at tt.
      - ``interval_error_lsb`` and ``launch_skew_ps`` in ``tdc_tran``.
    * - Power was not taken at 10 MHz, and the logic draws no power in d_cosim.
      - moderate
@@ -86,7 +86,7 @@ test that covers it. Where that run does not exist yet, the row says so.
      - The logic tests, and ``lock_time`` in ``tdc_tran``.
    * - Start could fall before the read-out had captured ``q``, and no row timed that capture.
      - moderate
-     - Start and stop must stay high at least 10 ns, which covers ``31 t1`` plus the strobe delay
+     - Start and stop must stay high at least 12 ns, which covers ``31 t1`` plus the strobe delay
        at the slow corner with margin for the read-out. The driver in ``tdc_tran`` uses exactly
        that high time.
      - ``tdc_tran``. The flow constraint of ``q`` against the strobe is not built yet (the flow

@@ -52,8 +52,9 @@ Fixed buffer slower than budgeted
 
 The plan budgeted ``t2`` near 60 ps. With the matched series device the fixed buffer measures
 113 ps at tt and 193 ps at ss_hot in the static map runs, so ``32 t1`` at lock reaches about
-8.2 ns at ss_hot. Start and stop must therefore stay high for 10 ns, not 6.5 ns, and the bench
-driver was changed to match.
+8.2 ns at ss_hot. The matched inner load that went in later (see below) raised ``t2`` to 143 ps
+at tt and 246 ps at ss_hot, so ``32 t1`` at lock reaches about 9.9 ns there. Start and stop must
+therefore stay high for 12 ns, not 6.5 ns, and the bench driver was changed to match.
 
 Main bench too slow with gear integration
 -----------------------------------------
@@ -76,3 +77,24 @@ decisions and no time-out either. Two fixes went in. The inner node of both buff
 carries a dummy arbiter input and the same wire load as the output, so both edges see the same
 load. The one-shot is now a kit flop set by the strobe edge and cleared by NAND(``pulse``,
 ``pulse`` delayed), which depends only on the edge and lets go as soon as the pulse ends.
+
+Loop locked to 33 stages
+------------------------
+
+With the measurement line left out, the loop locked 101 clock cycles after release, but to
+``32 (t1 - t2)`` = 0.969 T, a lock error of about 3%, and the launch skew measured at the inputs
+of stage 1 was -59 ps. The input dummy was a whole ``tdc_stage``, so its starved buffer added one
+more Vernier step ahead of the measuring stages, and the end arbiter compared the edges after
+33 steps. 32/33 is 0.970. The input dummy is now a ``buf_fixed`` on each chain with an arbiter
+load, which shapes both edges alike and adds no step.
+
+No lock at ss_cold after the load change
+----------------------------------------
+
+After the inner nodes got their matching load, the lock search of ``tdc_noise`` at ss_cold ended
+at ``vctrl`` = 1.08 V (the supply) with ``t1 - t2`` still at 80 ps, so the loop could not have
+locked there. The extra load asked for more starving current than the 1:1 mirror could give at
+1.08 V and -40 C. The mirror output is now 1:2 and the floor device is halved, which keeps the
+floor at 120 uA. The static map runs then give ``32 (t1 - t2)`` at the preset of 0.19 T (tt),
+0.25 T (ss_hot), 0.48 T (ss_cold) and 0.14 T (ff_cold), and ``tdc_noise`` finds lock at
+``vctrl`` of 0.58 V, 0.52 V, 0.76 V and 0.62 V.

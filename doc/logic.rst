@@ -96,7 +96,7 @@ read as code 31 with overflow.
 The captured sample stays in its register for at least two ``clk`` cycles before it is read,
 so the path from the strobe register into ``code`` and ``overflow`` is a crossing that the flow
 should time as a multicycle or false path, with ``strobe`` as its own asynchronous clock.
-Strobes must come at least four ``clk`` cycles apart (the driver keeps 10 ns). The
+Strobes must come at least four ``clk`` cycles apart (the driver keeps 20 ns). The
 strobe-domain flops are reset by the synchronised reset, which is safe because no conversion
 runs until the loop is locked.
 
@@ -181,7 +181,7 @@ The driver waits 20 ns after ``locked`` rises, then converts the zero interval, 
 first code edge between -128 ps and +256 ps to 2 ps or less, reads the intervals 100, 357, 614,
 871, 1129, 1386, 1643 and 1900 ps, reads 2300 ps (which must overflow), idles 20 ns and raises
 ``done``. Each conversion raises ``start`` at t0 and ``stop`` at t0 + x, holds both high for
-6.5 ns, and the next one starts 2 ns after ``valid`` and at least 10 ns after the previous start.
+12 ns, and the next one starts 2 ns after ``valid`` and at least 20 ns after the previous start.
 If ``locked`` has not risen 2 us after ``rst_n``, the driver reports it and raises ``done``.
 Each event is printed on one line:
 

@@ -2,8 +2,11 @@
 * Used unchanged as the measurement line and as the replica line.
 .subckt tdc_line a_in b_in q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 qb_end strobe vbn vdd vss
 
-* input dummy, shapes the edges into stage 1
-xd0 a_in a0 b_in b0 nd0q nd0qb vbn vdd vss tdc_stage
+* input dummy: fixed buffers on both chains, so the edges into stage 1 are shaped alike and no
+* Vernier step is added ahead of the measuring stages, and an arbiter load like every other node
+xd0a a_in a0 vdd vss buf_fixed
+xd0b b_in b0 vdd vss buf_fixed
+xd0 a0 b0 nd0q nd0qb vdd vss arbiter
 
 * measuring stages, q31 is the end decision
 xs1 a0 a1 b0 b1 q0 qb0 vbn vdd vss tdc_stage

@@ -125,9 +125,10 @@ class SearchError(MeasureError):
 class Search:
     """Secant search of vctrl for a replica 32(t1 - t2) of one period.
 
-    32(t1 - t2) falls as vctrl rises. Each new point is kept inside the
-    bounds, so a far-off secant on the curved part near the current floor
-    cannot leave the range where the line works.
+    32(t1 - t2) falls as vctrl rises. The secant runs on its reciprocal,
+    which follows the starving current and is far straighter in vctrl than
+    the delay itself, so it takes one or two runs fewer. Each new point is
+    kept inside the bounds.
     """
 
     first: float
@@ -146,8 +147,8 @@ class Search:
             raise ValueError("a secant search needs three runs or more")
 
     def add(self, vctrl, span):
-        if not math.isfinite(span):
-            raise SearchError(f"32(t1 - t2) at vctrl {vctrl:.6f} V is not a number")
+        if not math.isfinite(span) or span <= 0:
+            raise SearchError(f"32(t1 - t2) at vctrl {vctrl:.6f} V is {span!r} s, not a positive number")
         self.points.append((float(vctrl), float(span)))
 
     @property
@@ -169,7 +170,7 @@ class Search:
         if s1 == s0 or (s1 - s0) * (v1 - v0) > 0:
             raise SearchError(f"32(t1 - t2) does not fall as vctrl rises between {v0:.6f} and {v1:.6f} V "
                               f"({s0 * 1e12:.1f} and {s1 * 1e12:.1f} ps)")
-        step = (self.target - s1) * (v1 - v0) / (s1 - s0)
+        step = (1 / self.target - 1 / s1) * (v1 - v0) / (1 / s1 - 1 / s0)
         return min(max(v1 + step, self.low), self.high)
 
 

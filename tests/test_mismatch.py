@@ -190,6 +190,13 @@ def test_search_locks_within_tolerance():
     assert len(search.points) <= 6
 
 
+def test_search_of_a_hyperbola_locks_on_the_third_run():
+    search = run_search(Search(0.65, 0.75, 0.3, 1.2), lambda vctrl: 0.76 * NS / (vctrl - 0.25))
+
+    assert len(search.points) == 3
+    assert search.points[-1][0] == pytest.approx(0.63, abs=1e-9)
+
+
 def test_search_from_either_side():
     assert run_search(Search(0.5, 0.55, 0.3, 1.2)).locked
     assert run_search(Search(0.8, 0.7, 0.3, 1.2)).locked
@@ -206,16 +213,18 @@ def test_search_rejects_a_rising_curve():
 
 
 def test_search_keeps_to_its_bounds():
-    search = Search(0.65, 0.75, 0.63, 1.2)
+    search = Search(0.65, 0.75, 0.64, 1.2)
     search.add(0.65, span(0.65))
     search.add(0.75, span(0.75))
 
-    assert search.next() == 0.63
+    assert search.next() == 0.64
 
 
 def test_search_rejects_bad_input():
     with pytest.raises(SearchError):
         Search(0.65, 0.75, 0.3, 1.2).add(0.65, float("nan"))
+    with pytest.raises(SearchError):
+        Search(0.65, 0.75, 0.3, 1.2).add(0.65, -PERIOD)
     with pytest.raises(ValueError):
         Search(0.65, 0.65, 0.3, 1.2)
     with pytest.raises(ValueError):

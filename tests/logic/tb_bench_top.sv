@@ -63,14 +63,14 @@ module tb_bench_top;
 
     always @(negedge stop) if ($realtime > 0.0) begin
         stop_fall = $realtime;
-        verify(stop_fall - stop_rise > 9999.999 && stop_fall - stop_rise < 10000.001,
-               "stop stays high 10 ns");
+        verify(stop_fall - stop_rise > 11999.999 && stop_fall - stop_rise < 12000.001,
+               "stop stays high 12 ns");
     end
 
     always @(negedge start) if ($realtime > 0.0) begin
         start_fall = $realtime;
-        verify(start_fall - start_rise > 9999.999 && start_fall - start_rise < 10000.001,
-               "start stays high 10 ns");
+        verify(start_fall - start_rise > 11999.999 && start_fall - start_rise < 12000.001,
+               "start stays high 12 ns");
     end
 
     always @(posedge start) begin

@@ -37,7 +37,7 @@ RESULTS_TABLE
 |---|---|---|
 | clk | in | 500 MHz reference, 50% duty |
 | rst_n | in | asynchronous reset; low presets the loop and blanks codes |
-| start, stop | in | rising edges bound the interval; both stay high at least 10 ns and return low before the next conversion |
+| start, stop | in | rising edges bound the interval; both stay high at least 12 ns and return low before the next conversion |
 | ibias | in | 10 uA reference current into the block |
 | code[4:0] | out | interval in LSB, valid after lock |
 | overflow | out | interval beyond the line |
