@@ -5,6 +5,7 @@
 
 module tdc_bench_top (
     input  wire [4:0]  din,
+    input  wire [1:0]  fb,
     input  wire [31:0] q,
     output wire [15:0] dout
 );
@@ -44,6 +45,8 @@ module tdc_bench_top (
         .valid    (valid),
         .code     (code),
         .overflow (overflow),
+        .start_fb (fb[1]),
+        .stop_fb  (fb[0]),
         .start    (start),
         .stop     (stop),
         .done     (done)

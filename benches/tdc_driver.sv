@@ -12,6 +12,8 @@ module tdc_driver (
     input  logic       valid,
     input  logic [4:0] code,
     input  logic       overflow,
+    input  logic       start_fb,
+    input  logic       stop_fb,
     output logic       start,
     output logic       stop,
     output logic       done
@@ -19,9 +21,11 @@ module tdc_driver (
 
     // All times in ps
     localparam real LOCK_TIMEOUT   = 2_000_000.0;
-    localparam real LOCK_WAIT      = 20_000.0;
+    // Edges are kept 370 ps off the 1 ns grid of clk edges, where the logic's outputs
+    // change too. An edge that coincides with them was lost once in d_cosim.
+    localparam real LOCK_WAIT      = 20_370.0;
     localparam real PULSE_WIDTH    = 12_000.0;
-    localparam real VALID_TO_START = 2_000.0;
+    localparam real VALID_TO_START = 2_370.0;
     localparam real START_SPACING  = 20_000.0;
     localparam real VALID_TIMEOUT  = 40_000.0;
     localparam real IDLE_TIME      = 20_000.0;
@@ -31,6 +35,10 @@ module tdc_driver (
     localparam real EDGE_WIDTH     = 2.0;
     localparam real BEYOND         = 2_300.0;
     localparam int  INTERVAL_COUNT = 8;
+    localparam real EDGE_SLACK     = 300.0;
+    localparam real INTERVAL_SLACK = 20.0;
+    localparam real FEEDBACK_WAIT  = 1_000.0;
+    localparam int  TRIES          = 3;
 
     function automatic real interval(input int index);
         case (index)
@@ -82,13 +90,56 @@ module tdc_driver (
         valid_count++;
     end
 
+    // Edges seen back at the buffered start and stop nets
+    // d_cosim cannot step back when ngspice rejects a time step, and an output edge was lost
+    // that way once. Each conversion is therefore checked against the edges that really
+    // reached the nets, and repeated if one is missing or misplaced.
+    real start_rise_seen = -1.0, start_fall_seen = -1.0, stop_rise_seen = -1.0, stop_fall_seen = -1.0;
+
+    always @(posedge start_fb) start_rise_seen = $realtime;
+    always @(negedge start_fb) start_fall_seen = $realtime;
+    always @(posedge stop_fb)  stop_rise_seen  = $realtime;
+    always @(negedge stop_fb)  stop_fall_seen  = $realtime;
+
+    function automatic bit near(input real seen, input real wanted);
+        return seen >= wanted && seen <= wanted + EDGE_SLACK;
+    endfunction
+
     // One conversion
     real last_start = -1.0e9;
     bit  failed     = 1'b0;
 
     task automatic convert(input string kind, input real x, output int result,
                            output bit beyond);
-        real t_start, deadline;
+        bit placed;
+
+        for (int attempt = 1; attempt <= TRIES; attempt++) begin
+            convert_once(kind, x, result, beyond, placed);
+            if (failed || placed)
+                return;
+            $display("tdc_retry kind=%s x_ps=%.3f attempt=%0d", kind, x, attempt);
+            release_lines();
+        end
+        $display("tdc_error misplaced_edges kind=%s x_ps=%.3f", kind, x);
+        failed = 1'b1;
+    endtask
+
+    // Bring both nets low again after a lost edge, then let the lines clear.
+    task automatic release_lines();
+        if (start_fb !== 1'b0) begin
+            start = 1'b1;
+            #(POLL_STEP) start = 1'b0;
+        end
+        if (stop_fb !== 1'b0) begin
+            stop = 1'b1;
+            #(POLL_STEP) stop = 1'b0;
+        end
+        #(START_SPACING);
+    endtask
+
+    task automatic convert_once(input string kind, input real x, output int result,
+                                output bit beyond, output bit placed);
+        real t_start, t_stop, deadline;
         int  count_before;
 
         t_start = valid_time + VALID_TO_START;
@@ -113,6 +164,14 @@ module tdc_driver (
             #(-x) start = 1'b0;
         end
         last_start = t_start;
+        t_stop = t_start + x;
+
+        // The buffered edges come back a few tens of ps later.
+        #(FEEDBACK_WAIT);
+        placed = near(start_rise_seen, t_start) && near(stop_rise_seen, t_stop)
+                 && near(start_fall_seen, t_start + PULSE_WIDTH) && near(stop_fall_seen, t_stop + PULSE_WIDTH)
+                 && (stop_rise_seen - start_rise_seen - x) < INTERVAL_SLACK
+                 && (stop_rise_seen - start_rise_seen - x) > -INTERVAL_SLACK;
 
         // fork with join_any and disable fork trips an assertion in vvp inside an
         // automatic task, so the time-outs poll instead.
@@ -120,13 +179,16 @@ module tdc_driver (
         while (valid_count == count_before && $realtime < deadline)
             #(POLL_STEP);
 
-        if (valid_count == count_before) begin
+        if (!placed) begin
+            result = -1;
+            beyond = 1'b0;
+        end else if (valid_count == count_before) begin
             $display("tdc_error no_valid kind=%s x_ps=%.3f t_start_ns=%.4f", kind, x,
                      t_start / 1000.0);
             failed = 1'b1;
             result = -1;
             beyond = 1'b0;
-        end else begin
+        end else if (placed) begin
             result = valid_code;
             beyond = valid_overflow;
             $display("tdc_conv kind=%s x_ps=%.3f code=%0d overflow=%0d t_start_ns=%.4f t_valid_ns=%.4f",

@@ -1,8 +1,8 @@
 * Lock sequencer, read-out and conversion driver in d_cosim, with bridges and output buffers
 *
-* The d_cosim input list is din[4:0] followed by q[31:0], and the output list is dout[15:0].
+* The d_cosim input list is din[4:0], fb[1:0] and q[31:0], and the output list is dout[15:0].
 * Each port is listed most significant bit first. Icarus ports are limited to 32 bits, so
-* the inputs take two ports.
+* the inputs take three ports, in declaration order.
 *
 *   input   net       port bit      output   net         port bit
 *   0       clk       din[4]        0        preset      dout[15]
@@ -10,14 +10,16 @@
 *   2       tick      din[2]        2        gear64      dout[13]
 *   3       dir       din[1]        3        gear8       dout[12]
 *   4       strobe    din[0]        4        gear1       dout[11]
-*   5..36   q31..q0   q[31:0]       5        locked      dout[10]
-*                                   6        valid       dout[9]
-*                                   7..11    code4..0    dout[8:4]
+*   5, 6    start,    fb[1:0]       5        locked      dout[10]
+*           stop                    6        valid       dout[9]
+*   7..38   q31..q0   q[31:0]       7..11    code4..0    dout[8:4]
 *                                   12       overflow    dout[3]
 *                                   13       start       dout[2]
 *                                   14       stop        dout[1]
 *                                   15       done        dout[0]
 *
+* start and stop come back from the buffered driver outputs, so the driver can check
+* the edges that really reached the nets.
 * The including deck supplies vdd, vss and the kit MOS models. The .vvp is built from
 * benches/ and rtl/ with iverilog -g2012.
 
@@ -25,10 +27,11 @@
 
 * Input bridges
 alogic_in
-+ [ clk rst_n tick dir strobe
++ [ clk rst_n tick dir strobe start stop
 +   q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16
 +   q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ]
 + [ logic_clk_dig logic_rst_n_dig logic_tick_dig logic_dir_dig logic_strobe_dig
++   logic_start_fb_dig logic_stop_fb_dig
 +   logic_q31_dig logic_q30_dig logic_q29_dig logic_q28_dig logic_q27_dig logic_q26_dig
 +   logic_q25_dig logic_q24_dig logic_q23_dig logic_q22_dig logic_q21_dig logic_q20_dig
 +   logic_q19_dig logic_q18_dig logic_q17_dig logic_q16_dig logic_q15_dig logic_q14_dig
@@ -41,6 +44,7 @@ alogic_in
 * Logic
 alogic
 + [ logic_clk_dig logic_rst_n_dig logic_tick_dig logic_dir_dig logic_strobe_dig
++   logic_start_fb_dig logic_stop_fb_dig
 +   logic_q31_dig logic_q30_dig logic_q29_dig logic_q28_dig logic_q27_dig logic_q26_dig
 +   logic_q25_dig logic_q24_dig logic_q23_dig logic_q22_dig logic_q21_dig logic_q20_dig
 +   logic_q19_dig logic_q18_dig logic_q17_dig logic_q16_dig logic_q15_dig logic_q14_dig

@@ -21,7 +21,7 @@ the estimate leaves out the noise of the ``ibias`` reference, supply noise and e
 1 MHz. It counts all of the ``vbn`` noise as common to the 32 stages, which overstates it above
 about 200 MHz. The rise after a starved fall is driven by a slowly falling ``mid``, so the PMOS
 carries less than the held current for much of its window and that term is understated, though it
-is the smaller of the two at every corner. Each row below is one run of
+is the smaller of the two at every corner. Each row below is one run, made after the bias mirror went to 1:2, of
 ``signoff sim signoff/tdc.toml tdc_noise --corner NAME`` on the schematic netlists, and took 12 to
 15 s of CPU.
 
@@ -36,35 +36,34 @@ is the smaller of the two at every corner. Each row below is one run of
      - vbn at line end (ps)
      - jitter_ps
    * - tt
-     - 0.633
-     - 175.0 / 112.5
-     - 0.50
-     - 0.21
-     - 1.38
-     - 3.37
+     - 0.581
+     - 204.6 / 142.1
+     - 0.42
+     - 0.23
+     - 1.35
+     - 3.03
    * - ss_hot
-     - 0.545
-     - 254.1 / 191.7
-     - 0.84
-     - 0.48
-     - 1.09
-     - 5.57
+     - 0.522
+     - 308.2 / 245.7
+     - 0.76
+     - 0.53
+     - 1.25
+     - 5.36
    * - ss_cold
-     - 0.864
-     - 237.4 / 174.9
-     - 0.48
-     - 0.30
-     - 0.83
-     - 3.31
+     - 0.755
+     - 279.1 / 216.6
+     - 0.45
+     - 0.33
+     - 0.98
+     - 3.30
    * - ff_cold
-     - 0.705
-     - 132.6 / 70.1
-     - 0.32
-     - 0.10
-     - 1.17
-     - 2.24
+     - 0.621
+     - 150.6 / 88.1
+     - 0.27
+     - 0.11
+     - 1.24
+     - 2.07
 
-The worst corner, ss_hot, meets the specification's 6 ps with 0.43 ps to spare. There the stage
+The worst corner, ss_hot, meets the specification's 6 ps with 0.64 ps to spare. There the stage
 terms are above the per-stage budgets of the architecture (Budgets, jitter per stage: 0.6 ps
-starved and 0.3 ps fixed), and the slow starved fall, at 15.6 uA for 120 ps, is the largest single
-term.
+starved and 0.3 ps fixed), and the slow starved fall is the largest single term.

@@ -163,20 +163,21 @@ def launch_skew(decisions, period=PERIOD):
     return float(np.mean(skew))
 
 
-def capture_margins(strobe, settled, window=PERIOD):
+def capture_margins(strobe, settled, window=PERIOD, late=PERIOD / 4):
     """t(strobe) - t(arbiter settled) for every strobe edge.
 
     settled holds the rising edges of both arbiter outputs. The latest one
-    within a window either side of the strobe counts, so an arbiter that
-    settles after the strobe gives a negative margin. A strobe with no
-    arbiter edge near it gives nan.
+    from a window before the strobe to a quarter period after it counts, so
+    an arbiter that settles after the strobe gives a negative margin. Later
+    edges are the latch turning over as its inputs fall, which is no
+    decision. A strobe with no arbiter edge near it gives nan.
     """
     strobe = np.asarray(strobe, dtype=float)
     settled = np.sort(np.asarray(settled, dtype=float))
     margins = np.full(strobe.shape, np.nan)
     if settled.size == 0:
         return margins
-    index = np.searchsorted(settled, strobe + window, side="right") - 1
+    index = np.searchsorted(settled, strobe + late, side="right") - 1
     latest = settled[np.maximum(index, 0)]
     inside = (index >= 0) & (latest > strobe - window)
     margins[inside] = strobe[inside] - latest[inside]

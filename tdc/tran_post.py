@@ -39,6 +39,10 @@ FIGURES = (
 )
 
 
+# Figures that a run may lack, with a note that says why
+OPTIONAL = ("bias_lag_ns",)
+
+
 # Driver log
 
 @dataclasses.dataclass(frozen=True)
@@ -276,7 +280,8 @@ class Run:
         try:
             lag = measure.first_order_lag(waves.time[inside], waves["v(vctrl)"][inside], waves["v(vbn)"][inside])
         except measure.MeasureError as error:
-            self.problems.append(f"bias lag: {error}")
+            # The lag is a figure of its own, not a row, so a failed fit is said and left out.
+            self.notes.append(f"bias lag not estimated: {error}")
             return
         self.figures["bias_lag_ns"] = lag.time_constant * 1e9
         if lag.fit < 0.9:
@@ -337,7 +342,7 @@ def main(arguments=None):
     run = Run(folder)
     run.collect()
     if not run.problems:
-        run.problems += [f"no figure for {name}" for name in FIGURES if name not in run.figures]
+        run.problems += [f"no figure for {name}" for name in FIGURES if name not in run.figures and name not in OPTIONAL]
     for note in run.notes:
         print(f"note: {note}")
     if run.problems:
@@ -346,7 +351,7 @@ def main(arguments=None):
         withheld = ", ".join(f"{name} {_format(run.figures[name])}" for name in FIGURES if name in run.figures)
         print(f"tdc_tran post: run incomplete, no figures reported (withheld: {withheld or 'none'})")
         return 1
-    for name in FIGURES:
+    for name in (name for name in FIGURES if name in run.figures):
         print(f"{name} = {_format(run.figures[name])}")
     return 0
 

@@ -14,11 +14,24 @@ module tb_bench_top;
     logic [31:0] q = '0;
     wire  [15:0] dout;
 
+    // start and stop come back through the output buffers, 60 ps later. With +lose_fall=N
+    // the N-th falling edge of start never reaches the net, as when d_cosim drops an edge.
+    logic start_net = 1'b0, stop_net = 1'b0;
+    int   lose_fall = 0, start_falls = 0;
+
     tdc_bench_top top (
         .din  ({clk, rst_n, tick, dir, strobe}),
         .q    (q),
+        .fb   ({start_net, stop_net}),
         .dout (dout)
     );
+
+    always @(dout[1]) stop_net <= #60 dout[1];
+    always @(dout[2]) begin
+        if (!dout[2]) start_falls++;
+        if (dout[2] || start_falls != lose_fall)
+            start_net <= #60 dout[2];
+    end
 
     wire start = dout[2];
     wire stop  = dout[1];
@@ -63,13 +76,16 @@ module tb_bench_top;
 
     always @(negedge stop) if ($realtime > 0.0) begin
         stop_fall = $realtime;
-        verify(stop_fall - stop_rise > 11999.999 && stop_fall - stop_rise < 12000.001,
+        // a short pulse is the driver bringing a stuck net low, not a conversion
+        if (stop_fall - stop_rise > 1000.0)
+            verify(stop_fall - stop_rise > 11999.999 && stop_fall - stop_rise < 12000.001,
                "stop stays high 12 ns");
     end
 
     always @(negedge start) if ($realtime > 0.0) begin
         start_fall = $realtime;
-        verify(start_fall - start_rise > 11999.999 && start_fall - start_rise < 12000.001,
+        if (start_fall - start_rise > 1000.0)
+            verify(start_fall - start_rise > 11999.999 && start_fall - start_rise < 12000.001,
                "start stays high 12 ns");
     end
 
@@ -92,6 +108,7 @@ module tb_bench_top;
     initial begin
         if ($value$plusargs("hold_dir=%d", hold_dir)) ;
         if ($value$plusargs("offset_ps=%d", offset_ps)) ;
+        if ($value$plusargs("lose_fall=%d", lose_fall)) ;
         $display("case name=bench_top hold_dir=%0d offset_ps=%0d", hold_dir, offset_ps);
 
         fork
