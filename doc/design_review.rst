@@ -66,7 +66,7 @@ test that covers it. Where that run does not exist yet, the row says so.
    * - The 1 LSB reading budget was spent by quantization, dither, launch skew and bisection.
      - moderate
      - Launch skew is held small by two identical kit flops with matched dummy loads, and the
-       gear-1 step is about 1.5 ps of ``32 (t1 - t2)`` at tt.
+       gear-1 step is about 3 ps of ``32 (t1 - t2)`` at tt.
      - ``interval_error_lsb`` and ``launch_skew_ps`` in ``tdc_tran``.
    * - Power was not taken at 10 MHz, and the logic draws no power in d_cosim.
      - moderate

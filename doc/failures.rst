@@ -98,3 +98,34 @@ locked there. The extra load asked for more starving current than the 1:1 mirror
 floor at 120 uA. The static map runs then give ``32 (t1 - t2)`` at the preset of 0.19 T (tt),
 0.25 T (ss_hot), 0.48 T (ss_cold) and 0.14 T (ff_cold), and ``tdc_noise`` finds lock at
 ``vctrl`` of 0.58 V, 0.52 V, 0.76 V and 0.62 V.
+
+Co-simulation lost a driver edge
+--------------------------------
+
+In the ``tdc_tran`` run at tt the loop locked 338 ns after release, the zero interval read 0, and
+then the measurement strobe stayed high from 421 ns to 453 ns, so the next conversion gave no
+code and the driver ended the run. The falling edge of ``start`` was due at the same instant as a
+``valid`` pulse, both from the Verilog side, and ngspice reported "XSPICE time is behind vtime".
+The edge never reached the net. The driver now keeps its edges 370 ps off the 1 ns grid of clock
+edges, reads ``start`` and ``stop`` back from the buffered nets, and repeats a conversion whose
+edges are missing or misplaced (at most three times). The Icarus bench of the driver drops one
+falling edge on purpose to show the repeat.
+
+Co-simulation time reversal voids the main bench
+------------------------------------------------
+
+At ss_hot and ss_cold the whole ``tdc_tran`` sequence ran, and the figures read from it meet
+their limits, but the Icarus shim of d_cosim printed "Error: time reversal" 31 and 37 times, at
+the driver's edges. Verilog runs ahead to the time ngspice asks for, and when ngspice then
+rejects that time step it cannot step back. signoff voids a run that prints any ngspice error,
+so the rows stay open. A build of the same logic for Verilator's d_cosim (``vlnggen --timing``)
+avoided the message but stalled the driver after lock, so it was not taken. The fix still to
+make is to let the driver's edges follow an input event from ngspice, so that the Verilog side
+never holds an output in the future.
+
+Strobe capture margin picked the latch turning over
+---------------------------------------------------
+
+The first post-processing of the ss runs gave a capture margin of -1.1 ns. The search took the
+latest arbiter edge up to a whole period after the strobe, which at the replica is the latch
+turning over while its inputs fall. The search now ends a quarter period after the strobe.

@@ -29,7 +29,38 @@ and, through `bias_mirror`, sets the starving current of both lines.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (xschem leaf cells with the kit's junction areas and
+cparasitic wire loads, hand-written SPICE above them). No block is drawn yet.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Intervals read within 1 LSB (`codes_read`) | 8 | stopped before the intervals (1) | 8 (2) | 8 (2) | not run to the end (3) |
+| Worst interval error (`interval_error_lsb`) | 1 LSB | (1) | 0.76 (2) | 0.45 (2) | (3) |
+| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 1.37 (1) | 1.35 (2) | 1.29 (2) | (3) |
+| Lock time (`lock_cycles`) | 150 cycles | 126 (1) | 114 (2) | 73 (2) | (3) |
+| Power at 10 MHz (`power_mw`) | 5 mW | (1) | 1.54 (2) | 1.97 (2) | (3) |
+| End-of-line jitter, estimate from .noise (`jitter_ps`) | 6 ps | 3.03 | 5.36 | 3.30 | 2.07 |
+| INL, 20 mismatch samples (`inl_max_lsb`) | 1 LSB | see `doc/benches_mismatch.rst` | | | |
+| Gain against the replica (`gain_error_pct`) | 3% | see `doc/benches_mismatch.rst` | | | |
+
+The jitter figures are single runs of `signoff sim signoff/tdc.toml tdc_noise --corner NAME` on
+the current circuit. The `tdc_tran` figures are single runs of
+`signoff sim signoff/tdc.toml tdc_tran --corner NAME` on the circuit as it is now, with the
+conversion driver as it was before its edge check went in, read back by hand with
+`python3 -m tdc.tran_post RUN_FOLDER`. signoff itself voided those runs:
+
+1. At tt the loop locked (lock error and lock time are taken from the replica line up to where
+   the run stopped), but d_cosim lost the falling edge of `start` after the first conversion,
+   so the next conversion never gave a code and the driver ended the run.
+2. At ss_hot and ss_cold the whole sequence ran, but the Icarus shim of d_cosim printed
+   "Error: time reversal" at most of the driver's edges, and signoff voids any run with an
+   ngspice error. The figures were read from those voided runs.
+3. ff_cold ran with the same driver and the same d_cosim behaviour; see the CI record below.
+
+The main rows are therefore open in `signoff/pending`. The driver now keeps its edges off the
+clock grid, reads them back from the nets and repeats a conversion whose edges went astray, but
+that does not silence the shim's messages. Taking the edges from an input event, so that the
+Verilog side never runs ahead of ngspice, is the next step.
 
 ## Ports
 
@@ -81,4 +112,14 @@ Build everything, run the tests and the whole sign-off (the command that CI runs
 
 ## CPU time
 
-CPU_TABLE
+One ngspice run is one thread. The times below are user CPU on this project's 8-core design
+machine, for the runs named.
+
+| Bench | Runs in CI | CPU a run | Run that measured it |
+|---|---|---|---|
+| tdc_tran | 4 corners | 41 min for the whole sequence (about 750 ns simulated) at ss_hot and ss_cold, 33 min for 485 ns at tt | `signoff sim ... tdc_tran --corner NAME` |
+| tdc_tran, first 30 ns | | 2.3 min with trapezoidal integration and KLU, 6.5 min with gear and reltol 1e-4 | hand runs while choosing the options |
+| tdc_noise | 4 corners | 12 to 15 s | `signoff sim ... tdc_noise --corner NAME` |
+| tdc_mismatch | 20 samples at tt | MISMATCH_CPU | MISMATCH_RUN |
+| pytest | once | about 35 s (the ngspice smoke run of the logic takes most of it) | `make test` |
+| CI, whole | once | CI_TIME | `.ci/run` in a clean clone |
