@@ -129,3 +129,14 @@ Strobe capture margin picked the latch turning over
 The first post-processing of the ss runs gave a capture margin of -1.1 ns. The search took the
 latest arbiter edge up to a whole period after the strobe, which at the replica is the latch
 turning over while its inputs fall. The search now ends a quarter period after the strobe.
+
+Stage mismatch above its budget
+-------------------------------
+
+The 20-sample ``tdc_mismatch`` run at tt read ``inl_max_lsb`` of 1.013 (sample 13) and
+``gain_error_pct`` of 3.034 (sample 6), each row missed by one sample. Stage to stage, ``t1 - t2``
+varies by 4.5 ps (one sigma), 3.6 ps from the starved buffer and 2.6 ps from the fixed one,
+against the 2 ps that the plan budgets for the whole stage. The starvers hold their W L of
+4 um2, so the switches, the PMOS and the matched inner loads (all at 0.13 um) carry the rest.
+This is the first recorded attempt at these two rows. The fix is more area in the buffers'
+small devices, which costs speed and load on ``vbn``.

@@ -1,0 +1,108 @@
+Mismatch of the lines (tdc_mismatch)
+====================================
+
+The ``tdc_mismatch`` testbench finds out how far stage mismatch bends the transfer of the
+measurement line while the replica line is locked as the DLL would lock it. It is a command bench
+(``benches/tdc_mismatch.py``, with its measurements in ``tdc.mismatch``) that signoff runs once
+per mismatch sample. Every run writes an ngspice deck with two ``tdc_line`` instances, the
+measurement line ``xmeas`` and the replica line ``xrep``, so each line gets its own mismatch draw.
+Both sit on one ``vbn`` from ``bias_mirror``, whose ``vctrl`` is a voltage source, with 10 uA
+into ``ibias`` and ``vdd`` from a DC source at the corner supply. A 50 ps ramp at 0.5 ns drives
+four ``sg13g2_buf_2`` cells through 50 Ohm, one for each chain input of the two lines, and the q
+outputs are left open. The operating point is found with all inputs low, so ``vbn`` is settled
+at t = 0. The script fails the run if ``vbn`` moves by more than 0.1 mV before the edge. Each
+transient uses gear integration at reltol 1e-4 with steps of at most 5 ps, and it stops once the
+start chain ends (``a33``) of both lines are above 0.9 vdd. A secant search of ``vctrl`` then
+locks the replica, where 32(t1 - t2) = (t(a32) - t(a0)) - (t(b32) - t(b0)). The secant works on
+the reciprocal of 32(t1 - t2), which follows the starving current and is nearly straight in
+``vctrl``. It starts from 0.56 V and 0.60 V, either side of the typical lock, and stops when
+32(t1 - t2) is within 0.1% of 2 ns. After 8 runs without lock the bench fails. Each search point
+is a separate ngspice run of the same sample, and the mismatch draw repeats exactly because the
+deck differs only in the ``vctrl`` value. We checked this on one sample, where the stop chain
+stage delays of the first and the last search run agreed within 0.2 ps rms, against a 2.2 ps
+spread between stages. At the locked ``vctrl`` the rising vdd/2 crossings of ``a0`` to ``a32``
+and ``b0`` to ``b32`` of the measurement line give the stage resolution
+tR_k = (t(a_k) - t(a_(k-1))) - (t(b_k) - t(b_(k-1))) and the code edges E_k = tR_1 + ... + tR_k.
+The script prints these figures.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``vctrl_lock_v``
+     - ``vctrl`` at which the replica is locked (V)
+   * - ``t1_ps``, ``t2_ps``
+     - Mean stage delay of the start and stop chains of the measurement line, (t(a32) - t(a0)) / 32
+       and (t(b32) - t(b0)) / 32
+   * - ``inl_max_lsb``
+     - Largest \|(E_k - E_1) / LSB - (k - 1)\| over k = 1 to 32, with LSB = 62.5 ps
+   * - ``stage_dnl_max_lsb``
+     - Largest \|tR_k / LSB - 1\| over the 32 stages
+   * - ``gain_error_pct``
+     - \|E_32 of the measurement line / E_32 of the replica line - 1\| in percent
+
+Results
+-------
+
+The run ``signoff sim signoff/tdc.toml tdc_mismatch -j 2`` took the 20 fixed-seed samples (seeds
+1 to 20) at tt on the schematic netlists. Every sample locked. That run still started the search
+at 0.75 V and 0.85 V, which had bracketed the lock before ``bias_mirror`` became a 1:2 mirror, so
+each sample took 6 transients and 346 to 398 s of ngspice CPU on one core. With the present
+starting points, a rerun of seeds 1 and 2 (``--corner tt --samples 2``) locks in 4 transients and
+about 255 s a sample, and its figures agree with the full run within 0.004 LSB and 0.001%.
+
+.. list-table:: 20 samples at tt, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Median
+     - Greatest
+     - Limit
+   * - ``vctrl_lock_v``
+     - 0.5743
+     - 0.5808
+     - 0.5860
+     -
+   * - ``t1_ps``
+     - 203.24
+     - 204.62
+     - 205.96
+     -
+   * - ``t2_ps``
+     - 140.81
+     - 141.89
+     - 142.97
+     -
+   * - ``inl_max_lsb``
+     - 0.208
+     - 0.449
+     - 1.013
+     - at most 1
+   * - ``stage_dnl_max_lsb``
+     - 0.124
+     - 0.170
+     - 0.236
+     -
+   * - ``gain_error_pct``
+     - 0.016
+     - 1.169
+     - 3.034
+     - at most 3
+
+Both rows are missed, each by one sample: the INL is 1.013 LSB at sample 13, and the gain error
+is 3.03% at sample 6. The cause is stage mismatch. Pooled over both lines of all 20 samples, tR
+varies by 4.5 ps (one sigma) from stage to stage, where the start chain stage gives 3.6 ps and
+the stop chain stage 2.6 ps. The architecture allows 2 ps for the whole stage (Budgets, stage
+mismatch). The signed gain error has a sigma of 1.4% over the samples, and most of the INL is
+this gain error, which the last code edge carries in full. Note that the stop chain stage alone
+is above the budget, so the small switching and load devices of both buffers matter and not only
+the starving NMOS.
+
+While the edges run through both lines at once, ``vbn`` rises by up to 3.2 mV and dips by up to
+1.0 mV. On one locked sample, a run at reltol 1e-5 with 2 ps steps read the replica 32(t1 - t2)
+0.1% lower than the bench setting does, and moved ``inl_max_lsb`` by 0.017 LSB and
+``gain_error_pct`` by 0.004%. Signoff runs this bench at tt only. The other corners were run once
+without mismatch on an earlier version of the cells, to check the search and the transient
+length, and are not recorded here.

@@ -40,8 +40,8 @@ cparasitic wire loads, hand-written SPICE above them). No block is drawn yet.
 | Lock time (`lock_cycles`) | 150 cycles | 126 (1) | 114 (2) | 73 (2) | (3) |
 | Power at 10 MHz (`power_mw`) | 5 mW | (1) | 1.54 (2) | 1.97 (2) | (3) |
 | End-of-line jitter, estimate from .noise (`jitter_ps`) | 6 ps | 3.03 | 5.36 | 3.30 | 2.07 |
-| INL, 20 mismatch samples (`inl_max_lsb`) | 1 LSB | see `doc/benches_mismatch.rst` | | | |
-| Gain against the replica (`gain_error_pct`) | 3% | see `doc/benches_mismatch.rst` | | | |
+| INL, worst of 20 mismatch samples (`inl_max_lsb`) | 1 LSB | 1.013, missed (4) | | | |
+| Gain against the replica, worst of 20 (`gain_error_pct`) | 3% | 3.034, missed (4) | | | |
 
 The jitter figures are single runs of `signoff sim signoff/tdc.toml tdc_noise --corner NAME` on
 the current circuit. The `tdc_tran` figures are single runs of
@@ -56,6 +56,11 @@ conversion driver as it was before its edge check went in, read back by hand wit
    "Error: time reversal" at most of the driver's edges, and signoff voids any run with an
    ngspice error. The figures were read from those voided runs.
 3. ff_cold ran with the same driver and the same d_cosim behaviour; see the CI record below.
+
+4. One run of `signoff sim signoff/tdc.toml tdc_mismatch` (20 fixed-seed samples at tt) on
+   the current circuit. Each row misses at one sample. The stage resolution varies by 4.5 ps
+   (one sigma) from stage to stage, against 2 ps budgeted, so the buffers' small devices need
+   more area. `doc/benches_mismatch.rst` has the whole run.
 
 The main rows are therefore open in `signoff/pending`. The driver now keeps its edges off the
 clock grid, reads them back from the nets and repeats a conversion whose edges went astray, but
@@ -120,6 +125,6 @@ machine, for the runs named.
 | tdc_tran | 4 corners | 41 min for the whole sequence (about 750 ns simulated) at ss_hot and ss_cold, 33 min for 485 ns at tt | `signoff sim ... tdc_tran --corner NAME` |
 | tdc_tran, first 30 ns | | 2.3 min with trapezoidal integration and KLU, 6.5 min with gear and reltol 1e-4 | hand runs while choosing the options |
 | tdc_noise | 4 corners | 12 to 15 s | `signoff sim ... tdc_noise --corner NAME` |
-| tdc_mismatch | 20 samples at tt | MISMATCH_CPU | MISMATCH_RUN |
+| tdc_mismatch | 20 samples at tt | 346 to 398 s a sample | `signoff sim signoff/tdc.toml tdc_mismatch` |
 | pytest | once | about 35 s (the ngspice smoke run of the logic takes most of it) | `make test` |
 | CI, whole | once | CI_TIME | `.ci/run` in a clean clone |
