@@ -94,12 +94,11 @@ units. The diode's gm near 2 mS against about 8 pF of starving gates and 1 pF of
 Results
 -------
 
-The figures below come from the schematic. ``tdc_noise`` ran on the current circuit through
-``signoff sim``. The ``tdc_tran`` figures come from ``signoff sim`` runs of the current circuit
-with the conversion driver as it was before its edge check, read back with
-``python3 -m tdc.tran_post``. signoff voided those runs, because the Icarus shim of d_cosim
-printed time-reversal errors at the driver's edges (ss_hot, ss_cold) or lost an edge (tt), so
-the rows are still open. At ff_cold a lost edge spoiled the bisection, and no figure is given.
+The figures below come from the schematic, in the whole CI check (``.ci/run``) in a clean clone
+of the repository. signoff voided the ``tdc_tran`` runs, because the Icarus shim of d_cosim
+printed time-reversal errors at the driver's edges, so those rows are still open. Their figures
+were read back from the voided runs with ``python3 -m tdc.tran_post``. The jitter is an estimate
+from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -112,50 +111,50 @@ the rows are still open. At ff_cold a lost edge spoiled the bisection, and no fi
      - ff_cold
    * - ``codes_read`` (intervals)
      - 8
-     - run stopped
      - 8
      - 8
-     - run spoiled
+     - 8
+     - 8
    * - ``interval_error_lsb``
      - 1
-     - 
-     - 0.76
+     - 0.47
+     - 0.85
      - 0.45
-     - 
+     - 0.47
    * - ``lock_error_pct``
      - 2
-     - 1.37
-     - 1.35
-     - 1.29
-     - 
+     - 0.99
+     - 1.54
+     - 1.11
+     - 1.42
    * - ``lock_cycles``
      - 150
      - 126
      - 114
      - 73
-     - 
+     - 146
    * - ``power_mw``
      - 5
-     - 
-     - 1.54
-     - 1.97
-     - 
+     - 2.12
+     - 1.53
+     - 1.98
+     - 2.90
    * - ``launch_skew_ps``
      - 
      - -2.4
-     - -3.8
+     - -4.2
      - -3.5
-     - 
-   * - ``jitter_ps`` (estimate from .noise)
+     - -1.3
+   * - ``jitter_ps``
      - 6
      - 3.03
      - 5.36
      - 3.30
      - 2.07
 
-Power is specified at tt only. The ss figures are given because the tt run stopped before its
-conversions. Near lock at tt ``32 (t1 - t2)`` settles within 1% of T, and the gear-1 dither is
-a few ps.
+Power is specified at tt only. The 2.3 ns interval read overflow at every corner. Lock at
+ff_cold takes 146 cycles, close to the limit of 150, because the preset sits furthest from lock
+there and each gear-64 step moves the delay least.
 
 .. figure:: lock_ss_cold.png
 

@@ -34,33 +34,31 @@ cparasitic wire loads, hand-written SPICE above them). No block is drawn yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Intervals read within 1 LSB (`codes_read`) | 8 | stopped before the intervals (1) | 8 (2) | 8 (2) | not run to the end (3) |
-| Worst interval error (`interval_error_lsb`) | 1 LSB | (1) | 0.76 (2) | 0.45 (2) | (3) |
-| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 1.37 (1) | 1.35 (2) | 1.29 (2) | (3) |
-| Lock time (`lock_cycles`) | 150 cycles | 126 (1) | 114 (2) | 73 (2) | (3) |
-| Power at 10 MHz (`power_mw`) | 5 mW | (1) | 1.54 (2) | 1.97 (2) | (3) |
+| Intervals read within 1 LSB (`codes_read`) | 8 | 8 (1) | 8 (1) | 8 (1) | 8 (1) |
+| Worst interval error (`interval_error_lsb`) | 1 LSB | 0.47 (1) | 0.85 (1) | 0.45 (1) | 0.47 (1) |
+| 2.3 ns read as overflow (`overflow_read`) | | yes (1) | yes (1) | yes (1) | yes (1) |
+| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 0.99 (1) | 1.54 (1) | 1.11 (1) | 1.42 (1) |
+| Lock time (`lock_cycles`) | 150 cycles | 126 (1) | 114 (1) | 73 (1) | 146 (1) |
+| Power at 10 MHz (`power_mw`) | 5 mW | 2.12 (1) | 1.53 (1) | 1.98 (1) | 2.90 (1) |
 | End-of-line jitter, estimate from .noise (`jitter_ps`) | 6 ps | 3.03 | 5.36 | 3.30 | 2.07 |
-| INL, worst of 20 mismatch samples (`inl_max_lsb`) | 1 LSB | 1.013, missed (4) | | | |
-| Gain against the replica, worst of 20 (`gain_error_pct`) | 3% | 3.034, missed (4) | | | |
+| INL, worst of 20 mismatch samples (`inl_max_lsb`) | 1 LSB | 1.013, missed (2) | | | |
+| Gain against the replica, worst of 20 (`gain_error_pct`) | 3% | 3.034, missed (2) | | | |
 
-The jitter figures are single runs of `signoff sim signoff/tdc.toml tdc_noise --corner NAME` on
-the current circuit. The `tdc_tran` figures are single runs of
-`signoff sim signoff/tdc.toml tdc_tran --corner NAME` on the circuit as it is now, with the
-conversion driver as it was before its edge check went in, read back by hand with
-`python3 -m tdc.tran_post RUN_FOLDER`. signoff itself voided those runs:
+All figures come from the whole CI check (`.ci/run`) in a clean clone of this repository, run
+once on the design machine, which ran `signoff run signoff/tdc.toml`.
 
-1. At tt the loop locked (lock error and lock time are taken from the replica line up to where
-   the run stopped), but d_cosim lost the falling edge of `start` after the first conversion,
-   so the next conversion never gave a code and the driver ended the run.
-2. At ss_hot and ss_cold the whole sequence ran, but the Icarus shim of d_cosim printed
-   "Error: time reversal" at most of the driver's edges, and signoff voids any run with an
-   ngspice error. The figures were read from those voided runs.
-3. ff_cold ran with the same driver and the same d_cosim behaviour; see the CI record below.
-
-4. One run of `signoff sim signoff/tdc.toml tdc_mismatch` (20 fixed-seed samples at tt) on
-   the current circuit. Each row misses at one sample. The stage resolution varies by 4.5 ps
-   (one sigma) from stage to stage, against 2 ps budgeted, so the buffers' small devices need
-   more area. `doc/benches_mismatch.rst` has the whole run.
+1. signoff voided the `tdc_tran` runs. The Icarus shim of d_cosim printed "Error: time
+   reversal" at the driver's edges (40 times at tt, 8 at ss_hot, 16 at ss_cold, 9 at ff_cold), and signoff
+   voids any run with an ngspice error. The figures in the table were read back from those
+   runs with `python3 -m tdc.tran_post RUN_FOLDER`. Verilog runs ahead to the time ngspice asks
+   for and cannot step back when ngspice then rejects that step. The driver reads its edges
+   back from the nets and found none missing or misplaced in these runs. Letting the driver's
+   edges follow an input event, so that the Verilog side never holds a future output, is the
+   next step.
+2. `tdc_mismatch`, 20 fixed-seed samples at tt. Each row misses at one sample (INL at sample
+   13, gain at sample 6). The stage resolution varies by 4.5 ps (one sigma) from stage to
+   stage, against 2 ps budgeted, so the buffers' small devices need more area.
+   `doc/benches_mismatch.rst` has the whole run.
 
 The main rows are therefore open in `signoff/pending`. The driver now keeps its edges off the
 clock grid, reads them back from the nets and repeats a conversion whose edges went astray, but
@@ -122,9 +120,9 @@ machine, for the runs named.
 
 | Bench | Runs in CI | CPU a run | Run that measured it |
 |---|---|---|---|
-| tdc_tran | 4 corners | 41 min for the whole sequence (about 750 ns simulated) at ss_hot and ss_cold, 33 min for 485 ns at tt | `signoff sim ... tdc_tran --corner NAME` |
+| tdc_tran | 4 corners | 41 min at ss_hot and ss_cold, about 55 min at tt and 78 min at ff_cold, for the whole sequence (750 to 860 ns simulated) | `signoff sim ... tdc_tran --corner NAME`, and the CI check |
 | tdc_tran, first 30 ns | | 2.3 min with trapezoidal integration and KLU, 6.5 min with gear and reltol 1e-4 | hand runs while choosing the options |
 | tdc_noise | 4 corners | 12 to 15 s | `signoff sim ... tdc_noise --corner NAME` |
 | tdc_mismatch | 20 samples at tt | 346 to 398 s a sample | `signoff sim signoff/tdc.toml tdc_mismatch` |
-| pytest | once | about 35 s (the ngspice smoke run of the logic takes most of it) | `make test` |
-| CI, whole | once | CI_TIME | `.ci/run` in a clean clone |
+| pytest | once | about 40 s (the ngspice smoke run of the logic takes most of it) | `make test` |
+| CI, whole | once | 82 min wall, 335 min of CPU on 8 cores | `.ci/run` in a clean clone |
