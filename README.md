@@ -48,8 +48,8 @@ All figures come from the whole CI check (`.ci/run`) in a clean clone of this re
 once on the design machine, which ran `signoff run signoff/tdc.toml`.
 
 1. signoff voided the `tdc_tran` runs. The Icarus shim of d_cosim printed "Error: time
-   reversal" at the driver's edges (40 times at tt, 8 at ss_hot, 16 at ss_cold, 9 at ff_cold), and signoff
-   voids any run with an ngspice error. The figures in the table were read back from those
+   reversal" at the driver's edges (40 times at tt, 8 at ss_hot, 16 at ss_cold, 9 at
+   ff_cold), and signoff voids any run with an ngspice error. The figures in the table were read back from those
    runs with `python3 -m tdc.tran_post RUN_FOLDER`. Verilog runs ahead to the time ngspice asks
    for and cannot step back when ngspice then rejects that step. The driver reads its edges
    back from the nets and found none missing or misplaced in these runs. Letting the driver's
@@ -60,10 +60,8 @@ once on the design machine, which ran `signoff run signoff/tdc.toml`.
    stage, against 2 ps budgeted, so the buffers' small devices need more area.
    `doc/benches_mismatch.rst` has the whole run.
 
-The main rows are therefore open in `signoff/pending`. The driver now keeps its edges off the
-clock grid, reads them back from the nets and repeats a conversion whose edges went astray, but
-that does not silence the shim's messages. Taking the edges from an input event, so that the
-Verilog side never runs ahead of ngspice, is the next step.
+These rows are therefore open in `signoff/pending`, together with the intervals row, which
+judges the drawn line, and every part that is not built yet. The verdict is SIGNOFF OPEN.
 
 ## Ports
 
