@@ -188,7 +188,7 @@ module tdc_driver (
             failed = 1'b1;
             result = -1;
             beyond = 1'b0;
-        end else if (placed) begin
+        end else begin
             result = valid_code;
             beyond = valid_overflow;
             $display("tdc_conv kind=%s x_ps=%.3f code=%0d overflow=%0d t_start_ns=%.4f t_valid_ns=%.4f",
