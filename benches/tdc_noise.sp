@@ -142,21 +142,14 @@ while iterations < 12
     let converged = 1
     break
   end
-  if iterations = 1
+  * equal errors (a clamped step) would divide by zero, so they take a fixed step too
+  if iterations = 1 | lock_error = error_previous
     let vctrl_next = vctrl_now - 0.05
     if lock_error > 0
       let vctrl_next = vctrl_now + 0.05
     end
   else
-    * equal errors (a clamped step) would divide by zero, so take a fixed step instead
-    if lock_error = error_previous
-      let vctrl_next = vctrl_now - 0.05
-      if lock_error > 0
-        let vctrl_next = vctrl_now + 0.05
-      end
-    else
-      let vctrl_next = vctrl_now - lock_error * (vctrl_now - vctrl_previous) / (lock_error - error_previous)
-    end
+    let vctrl_next = vctrl_now - lock_error * (vctrl_now - vctrl_previous) / (lock_error - error_previous)
   end
   if vctrl_next > vctrl_now + step_limit
     let vctrl_next = vctrl_now + step_limit
