@@ -178,6 +178,15 @@ def test_capture_margin_worst_in_either_order(order):
     assert np.nanmin(margins) == pytest.approx(-50 * PS)
 
 
+def test_capture_margin_skips_the_latch_turning_over():
+    # The decision settles 150 ps before the strobe, and the latch turns over 1.4 ns after it
+    # as its inputs fall. A decision 300 ps late still counts, as a negative margin.
+    strobe = np.array([10, 14]) * NS
+    settled = np.array([9.85, 11.4, 14.3, 15.4]) * NS
+    margins = measure.capture_margins(strobe, settled)
+    np.testing.assert_allclose(margins / PS, [150, -300])
+
+
 def test_capture_margin_without_a_decision_is_nan():
     margins = measure.capture_margins(np.array([10, 14]) * NS, np.array([9.8]) * NS)
     assert margins[0] == pytest.approx(200 * PS)
