@@ -56,7 +56,7 @@ alogic
 +   logic_code1_dig logic_code0_dig logic_overflow_dig logic_start_dig logic_stop_dig
 +   logic_done_dig ]
 + logic_cosim
-.model logic_cosim d_cosim simulation="ivlng" delay=10p
+.model logic_cosim d_cosim simulation="ivlng" delay=60p
 + sim_args=["$ROOT/build/rtl/tdc_bench_top.vvp"]
 
 * Output bridges

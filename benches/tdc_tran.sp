@@ -27,7 +27,7 @@ save done vdd#branch v(vdd) v(vctrl) v(vbn) v(strobe) v(q31) v(xcore.qb_end)
 + v(xcore.xrep.a0) v(xcore.xrep.a32) v(xcore.xrep.b0) v(xcore.xrep.b32)
 + v(xcore.q_end_rep) v(xcore.qb_end_rep) v(xcore.strobe_rep)
 stop when v(done) > 0.6
-tran 50p 3000n
+tran 50p 3000n 0 50p
 wrdata replica.txt v(xcore.xrep.a0) v(xcore.xrep.a32) v(xcore.xrep.b0) v(xcore.xrep.b32) v(xcore.q_end_rep) v(xcore.qb_end_rep) v(xcore.strobe_rep)
 wrdata measurement.txt v(strobe) v(q31) v(xcore.qb_end)
 wrdata bias.txt v(vctrl) v(vbn)

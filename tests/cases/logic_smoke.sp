@@ -62,7 +62,7 @@ bq31 q31 0 v=1.2*(v(span) > 2)
 .control
 set num_threads=1
 stop when v(done) > 0.6
-tran 25p 1000n
+tran 25p 1000n 0 25p
 rusage time
 
 * Edge placement at the bridge outputs
