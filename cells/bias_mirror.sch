@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {10 uA reference diode} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MFL
 l=2u
-w=12u
-ng=6
+w=28.8u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 lab=pin}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {floor 60 uA, 120 uA after the mirror, keeps the lines running at any vctrl} 280 50 0 0 0.2 0.2 {}
+T {floor 144 uA, 288 uA after the mirror, holds 32(t1 - t2) near 2 to 2.5 T at any vctrl} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MDG
 l=0.5u
 w=20u
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 660 30 0 0 {name=l11 lab=src}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
 T {vctrl to current, wide for a small Vgs shift} 600 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RDG
-w=4u
-l=9.2u
+w=2u
+l=8.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -59,7 +59,7 @@ m=1
 }
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l13 lab=src}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l14 lab=vss}
-T {600 Ohm degeneration, linear vctrl to current} 920 50 0 0 0.2 0.2 {}
+T {degeneration, the preset current puts 32(t1 - t2) at 0.3 to 0.6 T} 920 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPD
 l=0.5u
 w=80u
@@ -85,11 +85,11 @@ C {devices/lab_pin.sym} 340 250 0 0 {name=l19 lab=vbn}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l20 lab=pin}
 C {devices/lab_pin.sym} 340 190 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l22 lab=vdd}
-T {mirror output 1:2, the preset current reaches lock at ss and -40 C} 280 270 0 0 0.2 0.2 {}
+T {mirror output 1:2} 280 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MND
-l=2.25u
-w=28.8u
-ng=16
+l=1u
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -98,16 +98,16 @@ C {devices/lab_pin.sym} 660 190 0 0 {name=l23 lab=vbn}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l24 lab=vbn}
 C {devices/lab_pin.sym} 660 250 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 660 220 0 0 {name=l26 lab=vss}
-T {16 starver units, gm near 2 mS for a short bias lag} 600 270 0 0 0.2 0.2 {}
+T {6 starver units, gm of 2 to 3 mS at lock holds the bias lag within 4 ns} 600 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 220 0 0 {name=CD
 model=cap_cmim
-w=26u
-l=26u
+w=18u
+l=18u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 960 190 0 0 {name=l27 lab=vbn}
 C {devices/lab_pin.sym} 960 250 0 0 {name=l28 lab=vss}
-T {1 pF vbn decoupling against the replica kick} 920 270 0 0 0.2 0.2 {}
+T {0.5 pF vbn decoupling, more would slow the bias path} 920 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l29 lab=vbn}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l30 lab=vss}

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -600 -310 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -600 -280 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
 l=0.13u
-w=1.6u
+w=3.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -21,10 +21,10 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {rising edge, not starved} -40 50 0 0 0.2 0.2 {}
+T {3.2 um, the length spread of this PMOS leads the stage mismatch} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MN1
 l=0.13u
-w=1.0u
+w=2.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 lab=mid}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l7 lab=s1}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {switch, strong against the starver} 280 50 0 0 0.2 0.2 {}
+T {switch, twice the first cut for stage matching} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MS1
-l=2.25u
-w=1.8u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -47,10 +47,10 @@ C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 lab=s1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {W L 4 um2 for 2 mV sigma Vt, W/L 0.8 puts lock near vbn 0.65 V (gm/I about 6)} 600 50 0 0 0.2 0.2 {}
+T {W L 4 um2 for 2 mV sigma Vt, W/L 4 locks at vbn 0.61 V at tt with gm/I 5.4} 600 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP2
 l=0.13u
-w=1.6u
+w=3.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -60,10 +60,10 @@ C {devices/lab_pin.sym} 980 30 0 0 {name=l13 lab=out}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=mid}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
-T {rising edge, not starved} 920 50 0 0 0.2 0.2 {}
+T {3.2 um, the length spread of this PMOS leads the stage mismatch} 920 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MN2
 l=0.13u
-w=1.0u
+w=2.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -73,10 +73,10 @@ C {devices/lab_pin.sym} 20 190 0 0 {name=l17 lab=out}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l18 lab=mid}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l19 lab=s2}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l20 lab=vss}
-T {switch, strong against the starver} -40 270 0 0 0.2 0.2 {}
+T {switch, twice the first cut for stage matching} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 0 {name=MS2
-l=2.25u
-w=1.8u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -86,37 +86,11 @@ C {devices/lab_pin.sym} 340 190 0 0 {name=l21 lab=s2}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 340 250 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l24 lab=vss}
-T {W L 4 um2 for 2 mV sigma Vt, W/L 0.8 puts lock near vbn 0.65 V (gm/I about 6)} 280 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=MPL
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 250 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l26 lab=mid}
-C {devices/lab_pin.sym} 660 190 0 0 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 660 220 0 0 {name=l28 lab=vdd}
-T {dummy arbiter input, so mid loads like out} 600 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 220 0 0 {name=MNL
-l=0.13u
-w=0.8u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 190 0 0 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 940 220 0 0 {name=l30 lab=mid}
-C {devices/lab_pin.sym} 980 250 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 980 220 0 0 {name=l32 lab=vss}
-T {dummy arbiter input, so mid loads like out} 920 270 0 0 0.2 0.2 {}
+T {W L 4 um2 for 2 mV sigma Vt, W/L 4 locks at vbn 0.61 V at tt with gm/I 5.4} 280 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C1 model=cparasitic C=1.2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l33 lab=mid}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l34 lab=vss}
-T {same wire load as out, rising and falling edges match} -40 490 0 0 0.2 0.2 {}
+T {wire load of the inner node} -40 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 440 0 0 {name=C2 model=cparasitic C=1.2f spiceprefix=X}
 C {devices/lab_pin.sym} 320 410 0 0 {name=l35 lab=out}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l36 lab=vss}
