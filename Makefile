@@ -7,7 +7,7 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean headroom
+.PHONY: all netlists rtl test signoff check clean
 
 all: netlists rtl
 
@@ -30,11 +30,6 @@ build/sim/cells.inc: $(NETLISTS) spice/tdc_stage.spice spice/tdc_line.spice spic
 	@mkdir -p $(@D)
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $(NETLISTS) > $@
 	cat spice/tdc_stage.spice spice/tdc_line.spice spice/tdc_core.spice >> $@
-
-# starved pull-down headroom at ss, -40 C, 1.08 V, for the datasheet
-headroom: build/sim/cells.inc
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sim/
-	cd build/sim && PDK=ihp-sg13g2 ngspice -b ../../benches/headroom_ss_cold.sp | grep -E '^(vbn|isat|v90|r54) '
 
 test: all
 	$(PYTHON) -m pytest -q tests

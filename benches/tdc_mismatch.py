@@ -24,9 +24,9 @@ STOP = 30e-9
 # a run at reltol 1e-5 and 2 ps. A 20 ps cap reads it 0.4% short.
 STEP = 5e-12
 
-# The two starting points bracket the typical lock (0.580 V)
-FIRST = 0.56
-SECOND = 0.60
+# The two starting points bracket the typical lock (about 0.55 V)
+FIRST = 0.53
+SECOND = 0.57
 LOWEST = 0.3
 RUNS = 8
 

@@ -17,7 +17,7 @@ xfilter vctrl vss cap_cmim w=58u l=58u m=1
 xbias vctrl ibias vbn vdd vss bias_mirror
 
 * starving gates of the rest of both lines on vbn (136 in all, 16 of them in the chains below)
-xvbn_load vss vbn vss vss sg13_lv_nmos w=1.8u l=2.25u ng=1 m=120
+xvbn_load vss vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=120
 
 * start and stop edges
 vstart start_source 0 pulse(0 {vdd} 100p 30p 30p 20n 40n)
@@ -217,6 +217,19 @@ print v(starved_fall) v(starved_rise) v(fixed_fall) v(fixed_rise) v(half)
 + vhold_starved_fall#branch vhold_starved_rise#branch vhold_fixed_fall#branch vhold_fixed_rise#branch >> noise_scalars.txt
 let poly_ohms = v(poly) / 1u
 alter rreference = $&poly_ohms
+
+* headroom of the starved pull-down at lock
+* The starved output is swept from vdd down. headroom_v is the output voltage at
+* which the pull-down current has fallen to 90% of its value at vdd, and
+* headroom_ratio is that current share at vdd/2, where the next inverter switches.
+let supply = 2 * v(half)
+dc vhold_starved_fall 0 $&supply 0.005
+let threshold = v(half)[0]
+let pull = -vhold_starved_fall#branch
+let share = pull / pull[length(pull) - 1]
+meas dc headroom_v when share=0.9 rise=1
+meas dc headroom_ratio find share at=$&threshold
+setplot previous
 
 * current noise of each transition
 * The saves above would leave .noise with nothing to write, so they go first.
