@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {10 uA reference diode} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MFL
 l=2u
-w=28.8u
+w=33.6u
 ng=12
 m=1
 model=sg13_lv_nmos
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 lab=pin}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {floor 144 uA, 288 uA after the mirror, holds 32(t1 - t2) near 2 to 2.5 T at any vctrl} 280 50 0 0 0.2 0.2 {}
+T {floor 168 uA, 336 uA after the mirror, holds 32(t1 - t2) near 2 to 2.5 T at any vctrl} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MDG
 l=0.5u
 w=20u
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
 T {vctrl to current, wide for a small Vgs shift} 600 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RDG
 w=2u
-l=8.3u
+l=7.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 340 220 0 0 {name=l22 lab=vdd}
 T {mirror output 1:2} 280 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MND
 l=1u
-w=24u
-ng=6
+w=28u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 660 190 0 0 {name=l23 lab=vbn}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l24 lab=vbn}
 C {devices/lab_pin.sym} 660 250 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 660 220 0 0 {name=l26 lab=vss}
-T {6 starver units, gm of 2 to 3 mS at lock holds the bias lag within 4 ns} 600 270 0 0 0.2 0.2 {}
+T {7 starver units, gm of 2.5 to 4 mS at lock holds the bias lag within 4 ns} 600 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 220 0 0 {name=CD
 model=cap_cmim
 w=18u
