@@ -7,7 +7,7 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean
+.PHONY: all netlists rtl test signoff check clean crossings
 
 all: netlists rtl
 
@@ -38,6 +38,15 @@ signoff: all
 	signoff run signoff/tdc.toml
 
 check: test signoff
+
+# shortest benches at the corner crossings, outside CI
+CROSSINGS := ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := tdc_noise tdc_bias_lag
+crossings: all
+	@mkdir -p build
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/tdc_crossings.toml $$bench --corner $$corner | grep -E '^row|^tdc_' ; \
+	done; done | tee build/crossings.log
 
 clean:
 	rm -rf build

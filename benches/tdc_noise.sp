@@ -96,7 +96,7 @@ save v(half) v(vbn) v(vctrl) v(a1) v(a3) v(xstart3.mid) v(a4) v(a7) v(b1) v(b3) 
 let target = 62.5p
 let tolerance = 0.05p
 let step_limit = 0.1
-let vctrl_floor = 0.4
+let vctrl_floor = 0.25
 let vctrl_ceiling = 0
 let vctrl_now = 0.8
 let vctrl_next = 0
