@@ -116,12 +116,14 @@ Co-simulation time reversal voids the main bench
 
 At ss_hot and ss_cold the whole ``tdc_tran`` sequence ran, and the figures read from it meet
 their limits, but the Icarus shim of d_cosim printed "Error: time reversal" 31 and 37 times, at
-the driver's edges. Verilog runs ahead to the time ngspice asks for, and when ngspice then
-rejects that time step it cannot step back. signoff voids a run that prints any ngspice error,
-so the rows stay open. A build of the same logic for Verilator's d_cosim (``vlnggen --timing``)
-avoided the message but stalled the driver after lock, so it was not taken. The fix still to
-make is to let the driver's edges follow an input event from ngspice, so that the Verilog side
-never holds an output in the future.
+the driver's edges. signoff voids a run that prints any ngspice error, so the rows stayed open.
+A build of the same logic for Verilator's d_cosim (``vlnggen --timing``) avoided the message but
+stalled the driver after lock, so it was not taken. d_cosim cannot abandon a time step: when
+the Verilog side makes an output more than ``delay`` before the end of an accepted step, the
+step is cut back to that output, and when ngspice then rejects the shortened step the Verilog
+side is ahead of the analog time. The d_cosim ``delay`` is now 60 ps and the transient's
+maximum step is set to 50 ps, so an output is never more than one step in the past and no step
+is cut.
 
 Strobe capture margin picked the latch turning over
 ---------------------------------------------------
@@ -138,5 +140,34 @@ The 20-sample ``tdc_mismatch`` run at tt read ``inl_max_lsb`` of 1.013 (sample 1
 varies by 4.5 ps (one sigma), 3.6 ps from the starved buffer and 2.6 ps from the fixed one,
 against the 2 ps that the plan budgets for the whole stage. The starvers hold their W L of
 4 um2, so the switches, the PMOS and the matched inner loads (all at 0.13 um) carry the rest.
-This is the first recorded attempt at these two rows. The fix is more area in the buffers'
-small devices, which costs speed and load on ``vbn``.
+This is the first recorded attempt at these two rows.
+
+A 32-stage line at a fixed ``vbn`` with the kit's mismatch models, one run per seed, splits the
+spread by device (exploratory runs at tt, mismatch turned off in all but one group). The
+switching PMOS carried most of it, and doubling its width did not help. Its spread comes from
+the kit's length variation (2 nm, whatever the area), which moves the drive of a 0.13 um PMOS
+by 2.2% in a DC run, against 1.2% at 0.16 um and 0.8% at 0.2 um. A longer PMOS slowed the
+stage more than it reduced the spread, so the stage was made faster instead: the starver went
+to 4 um by 1 um (the same area), the switches to 3.2 um and 2.0 um, and the dummy loads on the
+inner nodes were taken out. ``t2`` fell from 150 ps to 92 ps at tt and the spread of
+``t1 - t2`` from 4.5 ps to about 2.2 ps a stage (three seeds). Falling edges now lag the rising
+ones by 10 ps a stage in the starved chain, so the replica's start pulse is about 0.3 ns shorter
+at the line end, which the edge-triggered one-shot does not mind.
+
+Bias lag with idle starvers
+---------------------------
+
+The first step runs of the new bias path held the starvers' drains at 0.3 V and gave a lag of
+4.3 ns at ss_hot. Between edges the starvers sit in triode with no drain voltage, where their
+whole gate capacitance loads ``vbn``. With the drains at ``vss`` the lag grew, so the ``vbn``
+diode went from five to seven starver units and the decoupling from 1 pF to 0.5 pF.
+``tdc_bias_lag`` holds the lag at the lowest lock current to 4 ns at every corner.
+
+Lock search floor at ff, 1.08 V and 125 C
+-----------------------------------------
+
+In the crossing run of ``tdc_noise`` at ff, 1.08 V and 125 C, the lock search stopped at its
+``vctrl`` floor of 0.4 V with ``t1 - t2`` still 50 ps. The lines are fastest there, and lock
+needs ``vctrl`` of 0.32 V, just above where the degenerated NMOS starts to conduct. The loop
+reaches it, because the floor current alone gives ``32 (t1 - t2)`` of 1.56 T there. The search
+floor is now 0.25 V.
