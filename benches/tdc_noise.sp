@@ -86,7 +86,7 @@ set num_threads=1
 option sparse
 set wr_vecnames
 set wr_singlescale
-save v(half) v(vbn) v(vctrl) v(a1) v(a3) v(xstart3.mid) v(a4) v(a7) v(b1) v(b3) v(xstop3.mid) v(b4) v(b7)
+save v(half) v(vbn) v(vctrl) v(a1) v(a3) v(xstart3.mid) v(a4) v(a7) v(b1) v(b3) v(xstop3.mid) v(b4) v(b7) v(q3)
 + v(starved_fall) v(starved_rise) v(fixed_fall) v(fixed_rise) v(poly)
 + vhold_starved_fall#branch vhold_starved_rise#branch vhold_fixed_fall#branch vhold_fixed_rise#branch
 
@@ -119,7 +119,15 @@ let vbn_minus = 0
 let t1_plus = 0
 let t1_minus = 0
 let poly_ohms = 0
+let late_low = 0
+let late_high = 0
+let late = 0
+let stop_delay = 0
+let supply = 0
+let bisections = 0
+let arbiter_offset_ps = 0
 op
+let supply = 2 * v(half)
 let vctrl_ceiling = 2 * v(half)
 
 * lock search
@@ -181,6 +189,34 @@ let dt_fixed_fall = fixed_middle - fixed_input
 let dt_fixed_rise = fixed_output - fixed_middle
 print vctrl_now t1 t2 lock_error iterations converged > noise_scalars.txt
 print dt_starved_fall dt_starved_rise dt_fixed_fall dt_fixed_rise >> noise_scalars.txt
+
+* decision offset of arbiter 3 at lock
+* The stop edge is delayed until arbiter 3 (inputs a4 and b4) turns from stop first to
+* start first. arbiter_offset_ps is the arrival of b4 less that of a4 where it turns.
+let late_low = 4 * target - 100p
+let late_high = 4 * target + 100p
+while bisections < 8
+  let late = (late_low + late_high) / 2
+  let stop_delay = 100p + late
+  alter @vstop[pulse] = [ 0 $&supply $&stop_delay 30p 30p 20n 40n ]
+  tran 5p 3n
+  meas tran q_settled find v(q3) at=2.9n
+  if q_settled > supply / 2
+    let late_high = late
+  else
+    let late_low = late
+  end
+  let bisections = bisections + 1
+end
+let late = (late_low + late_high) / 2
+let stop_delay = 100p + late
+alter @vstop[pulse] = [ 0 $&supply $&stop_delay 30p 30p 20n 40n ]
+tran 5p 3n
+meas tran start_at when v(a4)=v(half) rise=1
+meas tran stop_at when v(b4)=v(half) rise=1
+let arbiter_offset_ps = (stop_at - start_at) * 1e12
+print arbiter_offset_ps
+alter @vstop[pulse] = [ 0 $&supply 100p 30p 30p 20n 40n ]
 
 * vbn sensitivity of the start chain
 * vctrl is moved by the amount that moves vbn by 5 mV each way.
