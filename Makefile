@@ -1,13 +1,13 @@
 # Dead-time TDC build: netlists, logic, tests and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := buf_starved buf_fixed arbiter replica_launch phase_detector charge_pump bias_mirror
+CELLS := buf_starved buf_fixed arbiter tap_inv replica_launch phase_detector charge_pump bias_mirror
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean headroom
+.PHONY: all netlists rtl test signoff check clean headroom lock3t
 
 all: netlists rtl
 
@@ -35,6 +35,20 @@ build/sim/cells.inc: $(NETLISTS) spice/tdc_stage.spice spice/tdc_line.spice spic
 headroom: build/sim/cells.inc
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sim/
 	cd build/sim && PDK=ihp-sg13g2 ngspice -b ../../benches/headroom_ss_cold.sp | grep -E '^(vbn|isat|v90|r54) '
+
+# whole loop at tt started from the false-lock point near 3T, which must end locked at T
+# (40 to 80 CPU minutes, outside CI)
+LOCK3T := build/lock3t
+lock3t: build/sim/cells.inc build/rtl/tdc_bench_top.vvp
+	@mkdir -p $(LOCK3T)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(LOCK3T)/
+	sed 's|$$ROOT|$(CURDIR)|g; s|$$PDK_ROOT|$(PDK_ROOT)|g' benches/tdc_logic.inc > $(LOCK3T)/tdc_logic.inc
+	{ head -1 benches/tdc_lock_3t.sp; \
+	  printf '.lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n'; \
+	  printf '.option seed=1 klu\n.temp 27\n.param vdd=1.2\n.include ../sim/cells.inc\n'; \
+	  tail -n +2 benches/tdc_lock_3t.sp | grep -v '^\.include \.\./spice/'; } > $(LOCK3T)/run.sp
+	cd $(LOCK3T) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m tdc.lock_start $(LOCK3T)
 
 test: all
 	$(PYTHON) -m pytest -q tests

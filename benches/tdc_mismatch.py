@@ -62,8 +62,8 @@ xstop_m stop_m edge vdd vss sg13g2_buf_2
 xstart_r start_r edge vdd vss sg13g2_buf_2
 xstop_r stop_r edge vdd vss sg13g2_buf_2
 
-xmeas start_m stop_m {meas_q} meas_qb_end meas_strobe vbn vdd vss tdc_line
-xrep start_r stop_r {rep_q} rep_qb_end rep_strobe vbn vdd vss tdc_line
+xmeas start_m stop_m {meas_q} meas_qb_end meas_qb_mid meas_strobe meas_strobe_stop meas_strobe_mid vbn vdd vss tdc_line
+xrep start_r stop_r {rep_q} rep_qb_end rep_qb_mid rep_strobe rep_strobe_stop rep_strobe_mid vbn vdd vss tdc_line
 
 .control
 set num_threads=1

@@ -25,31 +25,39 @@ rstart start_source a0 100
 vstop stop_source 0 pulse(0 {vdd} 100p 30p 30p 20n 40n)
 rstop stop_source b0 100
 
-* eight stages: an input dummy, six measured (a1 to a7), an output dummy
+* eight stages: an input dummy, six measured (a1 to a7), an output dummy, each with its strobe tap
 xstart0 a0 a1 vbn vdd vss buf_starved
 xstop0 b0 b1 vdd vss buf_fixed
 xarbiter0 a1 b1 q0 qb0 vdd vss arbiter
+xtap0 b1 tap1 vdd vss tap_inv
 xstart1 a1 a2 vbn vdd vss buf_starved
 xstop1 b1 b2 vdd vss buf_fixed
 xarbiter1 a2 b2 q1 qb1 vdd vss arbiter
+xtap1 b2 tap2 vdd vss tap_inv
 xstart2 a2 a3 vbn vdd vss buf_starved
 xstop2 b2 b3 vdd vss buf_fixed
 xarbiter2 a3 b3 q2 qb2 vdd vss arbiter
+xtap2 b3 tap3 vdd vss tap_inv
 xstart3 a3 a4 vbn vdd vss buf_starved
 xstop3 b3 b4 vdd vss buf_fixed
 xarbiter3 a4 b4 q3 qb3 vdd vss arbiter
+xtap3 b4 tap4 vdd vss tap_inv
 xstart4 a4 a5 vbn vdd vss buf_starved
 xstop4 b4 b5 vdd vss buf_fixed
 xarbiter4 a5 b5 q4 qb4 vdd vss arbiter
+xtap4 b5 tap5 vdd vss tap_inv
 xstart5 a5 a6 vbn vdd vss buf_starved
 xstop5 b5 b6 vdd vss buf_fixed
 xarbiter5 a6 b6 q5 qb5 vdd vss arbiter
+xtap5 b6 tap6 vdd vss tap_inv
 xstart6 a6 a7 vbn vdd vss buf_starved
 xstop6 b6 b7 vdd vss buf_fixed
 xarbiter6 a7 b7 q6 qb6 vdd vss arbiter
+xtap6 b7 tap7 vdd vss tap_inv
 xstart7 a7 a8 vbn vdd vss buf_starved
 xstop7 b7 b8 vdd vss buf_fixed
 xarbiter7 a8 b8 q7 qb7 vdd vss arbiter
+xtap7 b8 tap8 vdd vss tap_inv
 
 * transition fixtures
 * The second inverter of each buffer is held at vdd/2 with its input at a rail.
