@@ -53,7 +53,7 @@ cpulse pulse 0 5f
 set num_threads=1
 save v(vdd) v(vctrl) v(xrep.a0) v(xrep.a16) v(xrep.a32) v(xrep.b0) v(xrep.b16) v(xrep.b32)
 + v(q_end) v(qb_end) v(q_mid) v(qb_mid) v(strobe_stop) v(strobe_mid) v(dir) v(dirb) v(pulse)
-tran 20p 104n 0 20p
+tran 20p 110n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.txt v(vdd) v(vctrl) v(xrep.a0) v(xrep.a16) v(xrep.a32) v(xrep.b0) v(xrep.b16) v(xrep.b32)

@@ -28,10 +28,11 @@ xcore clk start stop ibias preset cp_en gear64 gear8 gear1 dir tick strobe
 
 .control
 set num_threads=1
-save done v(vdd) v(vctrl) v(preset) v(locked)
+save v(vdd) v(vctrl) v(preset) v(locked)
 + v(xcore.xrep.a0) v(xcore.xrep.a16) v(xcore.xrep.a32) v(xcore.xrep.b0) v(xcore.xrep.b16) v(xcore.xrep.b32)
-stop when v(done) > 0.6
-tran 50p 800n 0 50p
+* the run ends when the sequencer flags lock, since only the lock point is in question here
+stop when v(locked) > 0.9
+tran 50p 700n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata lock.txt v(vdd) v(vctrl) v(preset) v(locked)

@@ -55,9 +55,9 @@ xst4 st3 st4 vdd vss buf_fixed
 xsb strobe st4 vdd vss sg13g2_buf_2
 
 * stop-chain strobes for the phase detector, one delay each on the taps of stages 32 and 16
-* The delay is the arbiter decision plus the kit flop setup with margin at ff (decision about
-* 60 ps, setup 73 ps at ff, 112 ps at tt, 188 ps at ss), built from kit delay cells, which
-* track the flop across the corners.
+* Each delay covers the arbiter decision plus the kit flop setup (73 ps at ff, 112 ps at tt,
+* 188 ps at ss) with margin at ff. Kit delay cells track the flop across the corners: the
+* strobe comes 190 to 450 ps after the stop edge and 120 to 290 ps after the decision.
 xse1 se1 tap32 vdd vss sg13g2_inv_1
 xse2 se2 se1 vdd vss sg13g2_dlygate4sd1_1
 xse3 strobe_stop se2 vdd vss sg13g2_buf_2

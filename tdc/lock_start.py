@@ -6,14 +6,16 @@ import sys
 import numpy as np
 
 from tdc import dir_sweep
-from tdc.measure import LOCK_TOLERANCE, LOCK_WINDOW, PERIOD, MeasureError, crossings
+from tdc.measure import LOCK_TOLERANCE, PERIOD, MeasureError, crossings
 from tdc.waves import WaveformError, read_wrdata
 
 DATA = "lock.txt"
+# The run stops when locked rises, so the lock point is taken over the decisions just before it
+WINDOW = 10
 NAMES = ("v(vdd)", "v(vctrl)", "v(preset)", "v(locked)", "v(a0)", "v(a16)", "v(a32)", "v(b0)", "v(b16)", "v(b32)")
 
 
-def figures(waves, period=PERIOD, window=LOCK_WINDOW):
+def figures(waves, period=PERIOD, window=WINDOW):
     time = waves.time
     threshold = float(np.median(waves["v(vdd)"])) / 2
     nodes = ("v(a0)", "v(a16)", "v(a32)", "v(b0)", "v(b16)", "v(b32)")
