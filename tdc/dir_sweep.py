@@ -45,12 +45,15 @@ class Decision:
     stop_mid: float
 
 
-def paired_delays(launches, arrivals, first_high_in, first_high_out):
+def paired_delays(launches, arrivals, first_high_in, first_high_out, period=PERIOD, end=None):
     """Delay of each rising launch edge to its own rising edge at the chain end.
 
     A chain never lets an edge overtake another, so with the same level at both ends
     when the run starts, the k-th rising edge out belongs to the k-th rising edge in.
-    Launches whose edge has not arrived by the end of the run get nan.
+    Launches whose edge has not arrived by the end of the run get nan. A jump of more than a
+    period in the delay means that the chain lost a pulse on the way, which makes every later
+    pairing wrong and raises SweepError. Edges still missing a period past the last delay seen
+    before end are lost at the end of the run, and are counted in the second value returned.
     """
     if first_high_in != first_high_out:
         raise SweepError("the chain starts with different levels at its two ends, so its edges cannot be paired")
@@ -62,20 +65,29 @@ def paired_delays(launches, arrivals, first_high_in, first_high_out):
     delays[: arrivals.size] = arrivals - launches[: arrivals.size]
     if np.any(delays[: arrivals.size] <= 0):
         raise SweepError("an edge arrived before its launch")
-    return delays
+
+    # A pulse that the chain swallows shifts every later pairing by one launch
+    arrived = delays[: arrivals.size]
+    if arrived.size > 1 and np.max(np.abs(np.diff(arrived))) > period:
+        raise SweepError("the chain delay jumps by more than a period between launches, so an edge was lost")
+    lost = 0
+    if arrived.size and end is not None:
+        lost = int(np.sum(launches[arrivals.size:] + arrived[-1] + period < end))
+    return delays, lost
 
 
-def decisions(start, start_mid, start_end, stop, stop_mid, stop_end, levels, period=PERIOD):
+def decisions(start, start_mid, start_end, stop, stop_mid, stop_end, levels, period=PERIOD, end=None):
     """One decision per start launch whose stop launch follows a period later and whose edges all arrived.
 
-    levels holds the starting level (True for high) of a0, a16, a32, b0, b16 and b32.
+    levels holds the starting level (True for high) of a0, a16, a32, b0, b16 and b32, and end
+    the end of the run. Also returns how many edges the chains lost at the end of the run.
     """
     start = np.asarray(start, dtype=float)
     stop = np.asarray(stop, dtype=float)
-    start_delay = paired_delays(start, start_end, levels[0], levels[2])
-    stop_delay = paired_delays(stop, stop_end, levels[3], levels[5])
-    stop_mid_delay = paired_delays(stop, stop_mid, levels[3], levels[4])
-    start_mid_delay = paired_delays(start, start_mid, levels[0], levels[1])
+    start_delay, start_lost = paired_delays(start, start_end, levels[0], levels[2], period, end)
+    stop_delay, stop_lost = paired_delays(stop, stop_end, levels[3], levels[5], period, end)
+    stop_mid_delay, stop_mid_lost = paired_delays(stop, stop_mid, levels[3], levels[4], period, end)
+    start_mid_delay, start_mid_lost = paired_delays(start, start_mid, levels[0], levels[1], period, end)
 
     found = []
     for k, launch in enumerate(start):
@@ -88,7 +100,7 @@ def decisions(start, start_mid, start_end, stop, stop_mid, stop_end, levels, per
         found.append(Decision(float(launch), float(start_delay[k] - stop_delay[j]),
                               float(2 * (start_mid_delay[k] - stop_mid_delay[j])),
                               float(stop[j] + stop_delay[j]), float(stop[j] + stop_mid_delay[j])))
-    return found
+    return found, start_lost + stop_lost + stop_mid_lost + start_mid_lost
 
 
 def level_between(time, values, low, high, threshold):
@@ -231,7 +243,7 @@ def figures(waves, period=PERIOD, tie=TIE):
 
     nodes = ("v(a0)", "v(a16)", "v(a32)", "v(b0)", "v(b16)", "v(b32)")
     levels = [bool(waves[name][0] > threshold) for name in nodes]
-    found = decisions(*(rising(name) for name in nodes), levels, period)
+    found, lost = decisions(*(rising(name) for name in nodes), levels, period, waves.stop)
     # the first decision runs on the line and latch states of the operating point
     found = found[1:]
     if len(found) < 2:
@@ -248,7 +260,8 @@ def figures(waves, period=PERIOD, tie=TIE):
         spans = ", ".join(f"{'' if low is None else low}-{high} T" for low, high in gaps)
         raise SweepError(f"the sweep left no judged decision in {spans} ({reach})")
     if max(differences) < REACH * period:
-        raise SweepError(f"the sweep stops short of {REACH} T ({reach})")
+        cause = f", and the line lost {lost} launched edges after the last of them" if lost else ""
+        raise SweepError(f"the sweep stops short of {REACH} T ({reach}{cause})")
 
     strobe_stop = rising("v(strobe_stop)")
     strobe_mid = rising("v(strobe_mid)")

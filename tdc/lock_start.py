@@ -19,8 +19,8 @@ def figures(waves, period=PERIOD, window=WINDOW):
     time = waves.time
     threshold = float(np.median(waves["v(vdd)"])) / 2
     nodes = ("v(a0)", "v(a16)", "v(a32)", "v(b0)", "v(b16)", "v(b32)")
-    found = dir_sweep.decisions(*(crossings(time, waves[name], threshold, "rise", dir_sweep.GLITCH) for name in nodes),
-                                [bool(waves[name][0] > threshold) for name in nodes], period)
+    found, _ = dir_sweep.decisions(*(crossings(time, waves[name], threshold, "rise", dir_sweep.GLITCH) for name in nodes),
+                                [bool(waves[name][0] > threshold) for name in nodes], period, waves.stop)
 
     released = crossings(time, waves["v(preset)"], threshold, "fall")
     if released.size == 0:

@@ -137,12 +137,26 @@ def test_right_readings_give_no_wrong_point_and_the_known_figures():
 
 def test_pairing_follows_each_launch_when_the_line_holds_two_edges():
     # 32 t1 up to 5 ns + 4.4 T is four launches in flight
-    found = dir_sweep.decisions(
+    found, lost = dir_sweep.decisions(
         *[np.array(edges) for edges in (
             [0, 4, 8, 12], [3, 7.5, 12, 16.5], [6, 11, 16, 21], [2, 6, 10, 14], [4, 8, 12, 16], [6, 10, 14, 18])],
         [False] * 6, period=2)
     assert [decision.difference for decision in found] == [2, 3, 4, 5]
+    assert lost == 0
     assert [decision.stop_end for decision in found] == [6, 10, 14, 18]
+
+
+def test_a_swallowed_pulse_is_not_paired_with_a_later_launch():
+    # the pulse launched at 4 never arrives, so 11 and 15 would pair with 4 and 8
+    with pytest.raises(SweepError, match="jumps"):
+        dir_sweep.paired_delays([0, 4, 8, 12], [3, 11, 15], False, False, period=2.0)
+    # the last pulse never arrives although the run went on long enough
+    delays, lost = dir_sweep.paired_delays([0, 4, 8, 12], [3, 7, 11], False, False, period=2.0, end=30.0)
+    assert lost == 1
+    # still in flight when the run ends
+    delays, lost = dir_sweep.paired_delays([0, 4, 8, 12], [3, 7, 11], False, False, period=2.0, end=16.0)
+    assert np.isnan(delays[3])
+    assert lost == 0
 
 
 def test_levels_that_differ_at_the_start_cannot_be_paired():
@@ -150,6 +164,16 @@ def test_levels_that_differ_at_the_start_cannot_be_paired():
         dir_sweep.paired_delays([0, 4], [3, 7], False, True)
     with pytest.raises(SweepError):
         dir_sweep.paired_delays([0, 4], [3, 7, 11], False, False)
+
+
+def test_a_sweep_cut_short_by_a_lost_pulse_says_so():
+    # the line swallows the start pulses launched after the decision at 4.2 T
+    waves = sweep_waves(SWEEP[:-1] + [4.2, 4.2])
+    columns = dict(waves.columns)
+    cut = waves.time > waves.time[-1] - 7 * NS
+    columns["v(a32)"] = np.where(cut, 0.0, columns["v(a32)"])
+    with pytest.raises(SweepError, match="lost"):
+        dir_sweep.figures(Waves("cut", waves.time, columns))
 
 
 # Wrong readings
@@ -250,8 +274,10 @@ def test_the_decision_is_the_first_rise_after_reset_not_the_turnover():
 # Coverage and bad input
 
 def test_a_sweep_that_misses_a_band_fails():
+    # every decision from 3 T to 4 T moved in flight, so none is judged
+    unsteady = {index: -0.4 for index, ratio in enumerate(SWEEP) if 3 <= ratio <= 4}
     with pytest.raises(SweepError, match="3.0-4.0"):
-        dir_sweep.figures(sweep_waves([ratio for ratio in SWEEP if not 3 <= ratio <= 4]))
+        dir_sweep.figures(sweep_waves(SWEEP, skew=unsteady))
     with pytest.raises(SweepError, match="short of 4.5"):
         dir_sweep.figures(sweep_waves([ratio for ratio in SWEEP if ratio <= 4.3]))
 
