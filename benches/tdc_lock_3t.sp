@@ -17,10 +17,11 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_src rst_n 1k
 
-* start near d = 3T: while preset is asserted, a source through 100 Ohm holds vctrl at the
-* 3T point against the preset switch, and lets go when the sequencer releases the loop
-.param vctrl_start=0.41
-bstart 0 vctrl i = (v(preset) > {vdd/2} ? 1 : 0) * ({vctrl_start} - v(vctrl)) / 100
+* start near d = 3T: while preset is asserted, a source through 10 Ohm holds vctrl at the
+* 3T point against the preset switch, and lets go when the sequencer releases the loop.
+* Through 100 Ohm the preset switch still pulled vctrl 37 mV up, to about 2.2T.
+.param vctrl_start=0.405
+bstart 0 vctrl i = (v(preset) > {vdd/2} ? 1 : 0) * ({vctrl_start} - v(vctrl)) / 10
 
 xcore clk start stop ibias preset cp_en gear64 gear8 gear1 dir tick strobe
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

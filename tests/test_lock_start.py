@@ -26,7 +26,7 @@ def step(time, moment, rising):
     return VDD * (share if rising else 1 - share)
 
 
-def lock_waves(ratios, release=20 * NS, locked=None):
+def lock_waves(ratios, release=20 * NS, locked=None, swallowed=0):
     """Replica waves with one decision per entry of ratios (d / T), launched every 2T from 1 ns."""
     launches = 1 * NS + 2 * PERIOD * np.arange(len(ratios))
     difference = np.asarray(ratios) * PERIOD
@@ -38,8 +38,8 @@ def lock_waves(ratios, release=20 * NS, locked=None):
         "v(preset)": step(time, release, False),
         "v(locked)": np.zeros_like(time) if locked is None else step(time, locked, True),
         "v(a0)": square(time, launches, PERIOD),
-        "v(a16)": square(time, launches + (STOP_DELAY + difference) / 2, PERIOD),
-        "v(a32)": square(time, launches + STOP_DELAY + difference, PERIOD),
+        "v(a16)": square(time, (launches + (STOP_DELAY + difference) / 2)[swallowed:], PERIOD),
+        "v(a32)": square(time, (launches + STOP_DELAY + difference)[swallowed:], PERIOD),
         "v(b0)": square(time, stop, PERIOD),
         "v(b16)": square(time, stop + STOP_DELAY / 2, PERIOD),
         "v(b32)": square(time, stop + STOP_DELAY, PERIOD),
@@ -62,6 +62,23 @@ def test_a_loop_that_comes_down_from_3t_ends_locked_at_t():
     assert values["lock_error_pct"] == pytest.approx(0.4, abs=0.01)
     assert values["locked_ns"] == pytest.approx(300, abs=0.01)
     assert values["locked_at_t"] == 1
+
+
+def test_pulses_lost_at_power_up_do_not_shift_the_pairing():
+    # the first two launches never leave the starved chain, so the first edge at stage 16
+    # belongs to the third launch; counting from power-up would add 2 x 2T to d
+    values = lock_start.figures(lock_waves(from_3t(), release=20 * NS, locked=300 * NS, swallowed=2))
+    assert values["d_release_t"] == pytest.approx(3.0, abs=1e-3)
+    assert values["d_final_t"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_the_half_chain_pairing_picks_equal_halves():
+    launches = np.arange(0.0, 40.0, 4.0)
+    # 5 ns a half, and the first launch lost ahead of stage 16
+    middle = launches[1:] + 5.0
+    end = middle + 5.0
+    assert lock_start.halves_offset(launches, middle, end) == (1, 0)
+    assert lock_start.halves_offset(launches, launches + 5.0, launches + 10.0) == (0, 0)
 
 
 def test_a_loop_locked_at_3t_is_not_locked_at_t():
