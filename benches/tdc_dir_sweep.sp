@@ -21,7 +21,7 @@ bvctrl vctrl_src 0 v = temper > 75 ? pwl(time, 0, {vdd}, 10n, {vdd},
 + : {vdd} < 1.14 ? pwl(time, 0, {vdd}, 10n, {vdd},
 + 17.44n, 0.920, 21.79n, 0.783, 26.09n, 0.717, 30.34n, 0.677, 34.59n, 0.647, 38.79n, 0.627, 42.99n, 0.610,
 + 47.19n, 0.595, 51.44n, 0.578, 55.69n, 0.564, 59.94n, 0.550, 64.19n, 0.537, 68.44n, 0.527, 72.69n, 0.516,
-+ 76.94n, 0.506, 81.24n, 0.495, 85.74n, 0.478, 1u, 0.478)
++ 76.94n, 0.506, 81.24n, 0.495, 85.74n, 0.452, 1u, 0.452)
 + : {vdd} > 1.26 ? pwl(time, 0, {vdd}, 10n, {vdd},
 + 15.44n, 0.751, 19.79n, 0.657, 24.09n, 0.604, 28.34n, 0.570, 32.59n, 0.542, 36.79n, 0.521, 40.99n, 0.504,
 + 45.19n, 0.488, 49.44n, 0.469, 53.69n, 0.454, 57.94n, 0.438, 62.19n, 0.425, 66.44n, 0.413, 70.69n, 0.401,
