@@ -7,7 +7,7 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean headroom
+.PHONY: all netlists rtl test signoff check clean headroom layout layout-picture
 
 all: netlists rtl
 
@@ -35,6 +35,34 @@ build/sim/cells.inc: $(NETLISTS) spice/tdc_stage.spice spice/tdc_line.spice spic
 headroom: build/sim/cells.inc
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sim/
 	cd build/sim && PDK=ihp-sg13g2 ngspice -b ../../benches/headroom_ss_cold.sp | grep -E '^(vbn|isat|v90|r54) '
+
+# tdc_line layout: Magic draws every cell into build/layout, where signoff reads the .mag files
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LINE_CELLS := buf_starved buf_fixed arbiter
+LINE_NETLISTS := $(LINE_CELLS:%=build/cells/%.spice)
+
+layout: build/layout/tdc_line.mag build/layout/tdc_line.spice
+
+build/layout/tdc_line.mag: layout/tdc_line.tcl
+	rm -rf $(@D)/*.mag
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tdc_line.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@grep "^tdc_line:" $(@D)/magic.log
+	@test -s $@
+
+# Schematic of the drawn line: the leaf cells, and the stage and line with the tap inverter on
+# every stop node (the stand-in tap_inv until its xschem cell exists). The drawn cells lose their
+# cparasitic wire loads, which LVS refuses and extraction replaces.
+TAP_INV := $(if $(wildcard cells/tap_inv.sch),build/cells/tap_inv.spice,layout/tap_inv.spice)
+build/layout/tdc_line.spice: $(LINE_NETLISTS) $(TAP_INV) spice/tdc_stage.spice spice/tdc_line.spice
+	@mkdir -p $(@D)
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d; /^XC[0-9]* .* cparasitic /d' \
+		$(LINE_NETLISTS) $(TAP_INV) > $@
+	sed 's/^\(\.subckt tdc_stage .* qb\) vbn/\1 tap vbn/; /^xarb /a xtap b_out tap vdd vss tap_inv' \
+		spice/tdc_stage.spice >> $@
+	sed -E 's/^(x[sd]([0-9]+) .*) vbn vdd vss tdc_stage$$/\1 tap\2 vbn vdd vss tdc_stage/; /^xd0 /a xd0t b0 tap0 vdd vss tap_inv' \
+		spice/tdc_line.spice >> $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

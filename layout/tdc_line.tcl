@@ -1,0 +1,507 @@
+# tdc_line: one tdc_stage drawn from kit devices, tiled 33 times between the row ends
+
+# device sizes (um)
+set inv_wp 1.6
+set inv_wn 1.0
+set inv_l 0.13
+set starve_w 1.8
+set starve_l 2.25
+set starve_nf 1
+set load_wp 0.6
+set load_wn 0.8
+set nand_wp 0.6
+set nand_wn 0.8
+set out_wp 0.5
+set out_wn 0.3
+set tap_wp 0.5
+set tap_wn 0.3
+set gate_l 0.13
+
+# row
+set stages 32
+set strobe_buffers 4
+set stop_end_loads 1
+
+# size overrides, as "name value ..." in the environment
+if {[info exists env(TDC_LAYOUT_SIZES)]} {
+    foreach {name value} $env(TDC_LAYOUT_SIZES) { set $name $value }
+}
+
+# drawing rules (um)
+set rail_w 0.6
+set track_w 0.3
+set track_pitch 0.52
+set column_gap 0.46
+set strip_offset 0.19
+set jog_offset 0.52
+
+cellname rename (UNNAMED) tdc_line
+load tdc_line
+units microns
+snap internal
+drc off
+
+# kit standard cell, read as it is in the kit's GDS
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+load tdc_line
+
+# kit devices, one cell per size
+array set device_cells {}
+proc device {kind w l nf} {
+    global device_cells
+    set key "$kind/$w/$l/$nf"
+    if {![info exists device_cells($key)]} {
+        if {$kind eq "n"} {
+            set device_cells($key) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf $nf m 1 \
+                guard 0 doports 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+        } else {
+            set device_cells($key) [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf $nf m 1 \
+                guard 0 doports 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+        }
+    }
+    return $device_cells($key)
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Strip centres of a device whose gate centre is at 0, left to right. With nf fingers
+# the strips alternate drain, source, drain ... from the left.
+proc strips {l nf} {
+    global strip_offset
+    set pitch [expr {$l + 2 * $strip_offset}]
+    set first [expr {-$nf * $pitch / 2.0}]
+    set result {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend result [expr {$first + $i * $pitch}] }
+    return $result
+}
+
+proc gates {l nf} {
+    global strip_offset
+    set pitch [expr {$l + 2 * $strip_offset}]
+    set first [expr {-($nf - 1) * $pitch / 2.0}]
+    set result {}
+    for {set i 0} {$i < $nf} {incr i} { lappend result [expr {$first + $i * $pitch}] }
+    return $result
+}
+
+# Half widths of a column left and right of its centre, jog side to the right.
+proc column_extent {devices} {
+    global strip_offset jog_offset
+    set half 0
+    foreach device $devices {
+        if {$device eq ""} continue
+        lassign $device w l nf
+        set s [lindex [strips $l $nf] end]
+        if {$s > $half} { set half $s }
+    }
+    return [list [expr {$half + 0.1}] [expr {$half + $jog_offset + 0.1}]]
+}
+
+# A column is a PMOS over an NMOS (either may be absent) sharing the gate net. Each device
+# is {w l nf flip drain source}. side is +1 with the gate jog to the right, -1 mirrored.
+# Every terminal on a channel net gets a Metal2 vertical, collected in ::verticals.
+proc column {x side pmos nmos gate} {
+    global geometry verticals device_count
+    set ynt $geometry(n_top)
+    set ypb $geometry(p_bottom)
+    set half [lindex [column_extent [list $pmos $nmos]] 0]
+    set xgate [expr {$x + $side * ($half - 0.1 + $::jog_offset)}]
+    array set strip_net {}
+    set gate_via {}
+
+    foreach kind {p n} device [list $pmos $nmos] {
+        if {$device eq ""} continue
+        lassign $device w l nf flip drain source
+        incr device_count($kind)
+        set cell [device $kind $w $l $nf]
+        if {$kind eq "n"} {
+            set y0 [expr {$ynt - $w / 2.0 + 0.095}]
+            set top [expr {$ynt - 0.07}]
+            set bottom [expr {$ynt - $w + 0.07}]
+            set pad [expr {$ynt + 0.22}]
+            set via_y [expr {$top - 0.11}]
+        } else {
+            set y0 [expr {$ypb + $w / 2.0 - 0.095}]
+            set top [expr {$ypb + $w - 0.07}]
+            set bottom [expr {$ypb + 0.07}]
+            set pad [expr {$ypb - 0.22}]
+            set via_y [expr {$bottom + 0.11}]
+        }
+        set mirrored [expr {($flip ? 1 : 0) ^ ($side < 0 ? 1 : 0)}]
+        box $x $y0 $x $y0
+        if {$mirrored} { getcell $cell h child 0 0 } else { getcell $cell 0 child 0 0 }
+
+        # strips: drain first from the drawn left unless flipped
+        set positions [strips $l $nf]
+        set i 0
+        foreach offset $positions {
+            set sx [expr {$x + ($side < 0 ? -$offset : $offset)}]
+            set is_drain [expr {($i % 2 == 0) ^ ($flip ? 1 : 0)}]
+            set net [expr {$is_drain ? $drain : $source}]
+            incr i
+            if {$net eq "vdd" && $kind eq "p"} {
+                rect metal1 [expr {$sx - 0.13}] $top [expr {$sx + 0.13}] $geometry(vdd_rail)
+            } elseif {$net eq "vss" && $kind eq "n"} {
+                rect metal1 [expr {$sx - 0.13}] $bottom [expr {$sx + 0.13}] $geometry(vss_rail)
+            } elseif {$net eq "vdd" || $net eq "vss"} {
+                error "supply $net on the wrong device kind at $sx"
+            } else {
+                via1 $sx $via_y
+                # pad along the strip, for Metal1 area on the narrow devices
+                set reach [expr {$kind eq "n" ? -0.36 : 0.36}]
+                set edge [expr {$kind eq "n" ? $top : $bottom}]
+                rect metal1 [expr {$sx - 0.15}] $edge [expr {$sx + 0.15}] [expr {$edge + $reach}]
+                set key [format %.3f $sx]
+                if {[info exists strip_net($key)]} {
+                    lassign $strip_net($key) other_net other_y
+                    if {$other_net ne $net} { error "$net and $other_net share x $sx" }
+                    lappend verticals [list $net $sx $other_y $via_y]
+                    unset strip_net($key)
+                } else {
+                    set strip_net($key) [list $net $via_y $kind]
+                }
+            }
+        }
+
+        # gate pads joined and jogged past the last strip
+        set gate_xs [gates $l $nf]
+        set first [expr {$x + ($side < 0 ? -1 : 1) * [lindex $gate_xs 0]}]
+        rect metal1 $first [expr {$pad - 0.08}] $xgate [expr {$pad + 0.08}]
+        via1 $xgate $pad
+        lappend gate_via $pad
+    }
+
+    foreach key [array names strip_net] {
+        lassign $strip_net($key) net y kind
+        lappend verticals [list $net $key $y [expr {$kind eq "n" ? "up" : "down"}]]
+    }
+    if {[llength $gate_via] == 2} {
+        lappend verticals [list $gate $xgate {*}$gate_via]
+    } elseif {$gate eq "vdd"} {
+        rect metal2 [expr {$xgate - 0.1}] [lindex $gate_via 0] [expr {$xgate + 0.1}] [expr {$geometry(vdd_rail) + 0.15}]
+        via1 $xgate $geometry(vdd_rail)
+    } else {
+        lappend verticals [list $gate $xgate [lindex $gate_via 0] [expr {$nmos ne "" ? "up" : "down"}]]
+    }
+}
+
+# Buffer columns from x: inverter, switch, inverter, switch, dummy arbiter input.
+# Returns the x past the last column.
+proc buffer {x side in out prefix switch_gate} {
+    global inv_wp inv_wn inv_l starve_w starve_l starve_nf load_wp load_wn gate_l column_gap
+    set mid ${prefix}mid
+    set s1 ${prefix}s1
+    set s2 ${prefix}s2
+    set list [list \
+        [list [list $inv_wp $inv_l 1 0 $mid vdd] [list $inv_wn $inv_l 1 0 $mid $s1] $in] \
+        [list "" [list $starve_w $starve_l $starve_nf 0 $s1 vss] $switch_gate] \
+        [list [list $inv_wp $inv_l 1 0 $out vdd] [list $inv_wn $inv_l 1 0 $out $s2] $mid] \
+        [list "" [list $starve_w $starve_l $starve_nf 0 $s2 vss] $switch_gate] \
+        [list [list $load_wp $gate_l 1 0 vdd vdd] [list $load_wn $gate_l 1 0 vss vss] $mid]]
+    if {$side < 0} { set list [lreverse $list] }
+    foreach spec $list {
+        lassign $spec pmos nmos gate
+        lassign [column_extent [list $pmos $nmos]] left right
+        if {$side < 0} { lassign [list $right $left] left right }
+        set centre [expr {$x + $left}]
+        column $centre $side $pmos $nmos $gate
+        set x [expr {$centre + $right + $column_gap}]
+    }
+    return $x
+}
+
+proc inverter {x in out} {
+    global tap_wp tap_wn gate_l column_gap
+    set pmos [list $tap_wp $gate_l 1 0 $out vdd]
+    set nmos [list $tap_wn $gate_l 1 0 $out vss]
+    lassign [column_extent [list $pmos $nmos]] left right
+    set centre [expr {$x + $left}]
+    column $centre 1 $pmos $nmos $in
+    return [expr {$centre + $right + $column_gap}]
+}
+
+# Arbiter columns of the a half, from the outside in: output inverter, input pair, feedback
+# pair. The b half is their mirror image about the centre line.
+proc arbiter_half {x side a nb na m q} {
+    global nand_wp nand_wn out_wp out_wn gate_l column_gap
+    set list [list \
+        [list [list $out_wp $gate_l 1 0 $q vdd] [list $out_wn $gate_l 1 0 $q vss] $na] \
+        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 1 $m vss] $a] \
+        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 0 $na $m] $nb]]
+    set centres {}
+    foreach spec $list {
+        lassign $spec pmos nmos gate
+        lassign [column_extent [list $pmos $nmos]] left right
+        set centre [expr {$x + $left}]
+        lappend centres [list $centre $spec]
+        set x [expr {$centre + $right + $column_gap}]
+    }
+    return [list $x $centres]
+}
+
+proc arbiter {x a b q qb} {
+    global column_gap
+    lassign [arbiter_half $x 1 $a nb na m1 $q] end centres
+    set axis [expr {$end - $column_gap / 2.0}]
+    foreach item $centres {
+        lassign $item centre spec
+        column $centre 1 {*}$spec
+    }
+    lassign [arbiter_half $x 1 $b na nb m2 $qb] end centres
+    foreach item $centres {
+        lassign $item centre spec
+        column [expr {2 * $axis - $centre}] -1 {*}$spec
+    }
+    return [expr {2 * $axis - $x + $column_gap}]
+}
+
+# Rails, taps and wells across the cell's width.
+proc rails {width} {
+    global geometry rail_w
+    set tap_end [expr {[info exists geometry(tap_end)] ? $geometry(tap_end) : $width}]
+    set vss $geometry(vss_rail)
+    set vdd $geometry(vdd_rail)
+    rect metal1 0 [expr {$vss - $rail_w / 2}] $width [expr {$vss + $rail_w / 2}]
+    rect metal1 0 [expr {$vdd - $rail_w / 2}] $width [expr {$vdd + $rail_w / 2}]
+    rect psd 0 [expr {$vss - 0.2}] $tap_end [expr {$vss + 0.2}]
+    rect psc 0.3 [expr {$vss - 0.13}] [expr {$tap_end - 0.3}] [expr {$vss + 0.13}]
+    rect nwell -0.3 $geometry(well_bottom) [expr {$width + 0.3}] $geometry(well_top)
+    rect nsd 0 [expr {$vdd - 0.2}] $width [expr {$vdd + 0.2}]
+    rect nsc 0.3 [expr {$vdd - 0.13}] [expr {$width - 0.3}] [expr {$vdd + 0.13}]
+}
+
+# Channel: one Metal3 track per net, nets whose spans do not overlap share a track.
+# vbn and the two chains have fixed tracks, so the tiles join by abutment.
+proc channel {width fixed} {
+    global verticals geometry track_pitch track_w tracks
+    array set span {}
+    foreach v $verticals {
+        set net [lindex $v 0]
+        set x [lindex $v 1]
+        if {![info exists span($net)]} { set span($net) [list $x $x] }
+        lassign $span($net) lo hi
+        set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    }
+    # a lone via still gets a Metal3 track long enough for its area rule
+    foreach net [array names span] {
+        lassign $span($net) lo hi
+        if {$hi - $lo < 0.2} { set span($net) [list [expr {$lo - 0.1}] [expr {$hi + 0.1}]] }
+    }
+    array set tracks {}
+    set used {}
+    set index 0
+    foreach group $fixed {
+        foreach {net lo hi} $group {
+            if {$lo eq "*"} { set lo [lindex $span($net) 0] }
+            if {$hi eq "*"} { set hi [lindex $span($net) 1] }
+            set span($net) [list $lo $hi]
+            set tracks($net) $index
+        }
+        lappend used [list]
+        incr index
+    }
+    set free {}
+    foreach net [array names span] {
+        if {![info exists tracks($net)]} { lappend free [list $net {*}$span($net)] }
+    }
+    set occupied {}
+    foreach item [lsort -real -index 1 $free] {
+        lassign $item net lo hi
+        set t 0
+        while {$t < [llength $occupied] && [lindex $occupied $t] > $lo - 0.8} { incr t }
+        if {$t == [llength $occupied]} { lappend occupied $hi } else { lset occupied $t $hi }
+        set tracks($net) [expr {$index + $t}]
+    }
+    set count [expr {$index + [llength $occupied]}]
+
+    foreach net [array names span] {
+        lassign $span($net) lo hi
+        set y [expr {$geometry(channel_bottom) + $tracks($net) * $track_pitch}]
+        set x1 [expr {$lo == 0 ? 0 : $lo - 0.15}]
+        set x2 [expr {$hi == $width ? $width : $hi + 0.15}]
+        rect metal3 $x1 [expr {$y - $track_w / 2}] $x2 [expr {$y + $track_w / 2}]
+        set geometry(track,$net) [list $y $lo $hi]
+    }
+    foreach v $verticals {
+        lassign $v net x y1 y2
+        set y [expr {$geometry(channel_bottom) + $tracks($net) * $track_pitch}]
+        if {$y2 eq "up" || $y2 eq "down"} { set y2 $y }
+        set lo [expr {min($y1, $y2, $y) - 0.15}]
+        set hi [expr {max($y1, $y2, $y) + 0.15}]
+        rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+        via2 $x $y
+    }
+    return $count
+}
+
+# Vertical plan. The channel height depends on the track count, so each cell is drawn
+# twice: once to count its tracks, then for real.
+proc plan {tracks} {
+    global geometry rail_w track_pitch
+    global inv_wn inv_wp starve_w load_wn load_wp nand_wn nand_wp out_wn out_wp tap_wn tap_wp
+    set wn [expr {max($inv_wn, $starve_w, $load_wn, $nand_wn, $out_wn, $tap_wn)}]
+    set wp [expr {max($inv_wp, $load_wp, $nand_wp, $out_wp, $tap_wp)}]
+    set geometry(vss_rail) [expr {$rail_w / 2}]
+    set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
+    set geometry(channel_bottom) [expr {$geometry(n_top) + 0.37 + 0.5}]
+    set channel_top [expr {$geometry(channel_bottom) + ($tracks - 1) * $track_pitch}]
+    set geometry(p_bottom) [expr {$channel_top + 0.5 + 0.37}]
+    set geometry(well_bottom) [expr {$geometry(p_bottom) - 0.6}]
+    set geometry(vdd_rail) [expr {$geometry(p_bottom) + $wp + 0.35 + $rail_w / 2}]
+    set geometry(well_top) [expr {$geometry(vdd_rail) + $rail_w / 2 + 0.3}]
+    set geometry(height) [expr {$geometry(vdd_rail) + $rail_w / 2}]
+}
+
+# One cell from a drawing procedure. Returns its width, or with count set, only its track count.
+proc draw_cell {name body fixed tracks {count 0}} {
+    global verticals geometry device_count
+    load $name
+    plan $tracks
+    set verticals {}
+    catch {unset geometry(tap_end)}
+    array set device_count {p 0 n 0}
+    set width [uplevel #0 $body]
+    set fixed_list [subst $fixed]
+    set used [channel $width $fixed_list]
+    if {$count} { return $used }
+    if {$used > $tracks} { error "$name needs $used tracks" }
+    rails $width
+    return $width
+}
+
+proc cell_port {name layer x y index use} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make $index
+    port use $use
+}
+
+# stage body: starved buffer, arbiter, fixed buffer, tap inverter
+proc stage_body {switch_gate} {
+    global column_gap
+    set x [expr {$column_gap / 2}]
+    set x [buffer $x 1 a_in a_out sa_ $switch_gate]
+    set x [buffer $x 1 b_in b_out sb_ vdd]
+    set x [arbiter $x a_out b_out q qb]
+    set x [inverter $x b_out tap]
+    return [expr {$x - $column_gap / 2}]
+}
+
+# row end: stop chain end load, then the strobe buffers and the kit buffer
+proc tail_body {} {
+    global column_gap stop_end_loads strobe_buffers tail geometry
+    set x [expr {$column_gap / 2}]
+    set in b_in
+    for {set i 1} {$i <= $stop_end_loads} {incr i} {
+        set x [buffer $x 1 $in sl$i sl${i}_ vdd]
+        set in sl$i
+    }
+    set in a_in
+    for {set i 1} {$i <= $strobe_buffers} {incr i} {
+        set x [buffer $x 1 $in st$i st${i}_ vdd]
+        set in st$i
+    }
+    set tail(kit_x) $x
+    lappend ::verticals [list $in [expr {$x + 1.95}] [expr {$geometry(vss_rail) + 1.68}] up]
+    set geometry(tap_end) [expr {$x - 0.3}]
+    return [expr {$x + 2.4 + $column_gap}]
+}
+
+# Every cell gets the same channel, so rails and tracks line up. The channel height
+# depends on the track count, so each cell is first drawn in a scratch cell to count them.
+set stage_fixed {{vbn 0 $width} {a_in 0 * a_out * $width} {b_in 0 * b_out * $width}}
+set tail_fixed {{vbn 0 $width} {a_in 0 *} {b_in 0 *}}
+set cells [list \
+    tdc_stage {stage_body vbn} $stage_fixed \
+    tdc_stage_in {stage_body vdd} $stage_fixed \
+    tdc_tail tail_body $tail_fixed]
+set channel_tracks 0
+foreach {name body fixed} $cells {
+    set used [draw_cell scratch $body $fixed 12 1]
+    if {$used > $channel_tracks} { set channel_tracks $used }
+    load tdc_line
+    cellname delete scratch
+}
+foreach {name body fixed} $cells {
+    set width($name) [draw_cell $name $body $fixed $channel_tracks]
+    set cell_tracks($name) [array get geometry track,*]
+    set counts($name) [list $device_count(p) $device_count(n)]
+    foreach key [array names geometry track,*] { unset geometry($key) }
+}
+if {abs($width(tdc_stage_in) - $width(tdc_stage)) > 1e-6} { error "dummy and stage widths differ" }
+
+# kit buffer on the tail, its rail taps are its own
+load tdc_tail
+set kit_x $tail(kit_x)
+set kit_y $geometry(vss_rail)
+box $kit_x $kit_y $kit_x $kit_y
+getcell sg13g2_buf_2 0 child 0 0
+identify xsb
+via1 [expr {$kit_x + 1.95}] [expr {$kit_y + 1.68}]
+rect metal1 $kit_x [expr {$kit_y + 3.7}] [expr {$kit_x + 2.4}] $geometry(vdd_rail)
+
+# line: input dummy, measuring stages, output dummy, tail
+load tdc_line
+set x 0
+box $x 0 $x 0
+getcell tdc_stage_in 0 child 0 0
+identify xd0
+set x [expr {$x + $width(tdc_stage_in)}]
+for {set k 1} {$k <= $stages + 1} {incr k} {
+    set stage_x($k) $x
+    box $x 0 $x 0
+    getcell tdc_stage 0 child 0 0
+    identify [expr {$k <= $stages ? "xs$k" : "xd[expr {$stages + 1}]"}]
+    set x [expr {$x + $width(tdc_stage)}]
+}
+set tail_x $x
+box $x 0 $x 0
+getcell tdc_tail 0 child 0 0
+identify xtail
+set line_width [expr {$x + $width(tdc_tail)}]
+
+# ports in the schematic's order
+array set track $cell_tracks(tdc_stage)
+proc track_port {name net x0 index} {
+    global track
+    lassign $track(track,$net) y lo hi
+    cell_port $name metal3 [expr {$x0 + $lo}] $y $index signal
+}
+set index 1
+track_port a_in a_in 0 $index
+track_port b_in b_in 0 [incr index]
+for {set k 1} {$k <= $stages} {incr k} {
+    track_port q[expr {$k - 1}] q $stage_x($k) [incr index]
+}
+track_port qb_end qb $stage_x($stages) [incr index]
+cell_port strobe metal1 [expr {$tail_x + $kit_x + 1.1}] [expr {$kit_y + 1.5}] [incr index] signal
+track_port vbn vbn 0 [incr index]
+cell_port vdd metal1 0.3 $geometry(vdd_rail) [incr index] power
+cell_port vss metal1 0.3 $geometry(vss_rail) [incr index] ground
+
+puts [format "tdc_line: %.2f x %.2f um, stage %.2f um wide, %d tracks" \
+    $line_width $geometry(height) $width(tdc_stage) $channel_tracks]
+# only the kit cells placed here are written
+foreach name [cellname list allcells] {
+    if {[string match sg13g2_* $name] && $name ne "sg13g2_buf_2"} { cellname delete $name }
+}
+writeall force
+quit -noprompt
