@@ -30,7 +30,7 @@ if {[info exists env(TDC_LAYOUT_SIZES)]} {
 # drawing rules (um)
 set rail_w 0.6
 set track_w 0.3
-set track_pitch 0.52
+set track_pitch 0.6
 set column_gap 0.46
 set strip_offset 0.19
 set jog_offset 0.52
@@ -74,6 +74,12 @@ proc via1 {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc via2 {x y} {
@@ -122,8 +128,8 @@ proc column {x side pmos nmos gate} {
     global geometry verticals device_count
     set ynt $geometry(n_top)
     set ypb $geometry(p_bottom)
-    set half [lindex [column_extent [list $pmos $nmos]] 0]
-    set xgate [expr {$x + $side * ($half - 0.1 + $::jog_offset)}]
+    set half [expr {[lindex [column_extent [list $pmos $nmos]] 0] - 0.1}]
+    set xgate [expr {$x + $side * ($half + $::jog_offset)}]
     array set strip_net {}
     set gate_via {}
 
@@ -289,8 +295,10 @@ proc rails {width} {
 }
 
 # Channel: one Metal3 track per net, nets whose spans do not overlap share a track.
-# vbn and the two chains have fixed tracks, so the tiles join by abutment.
-proc channel {width fixed} {
+# Each fixed group is {layer place net lo hi ...} and keeps its track in every cell, so the
+# tiles join by abutment. vbn runs at the bottom, with the start chain on Metal4 above it so
+# that no local Metal3 track lies beside vbn, and the stop chain on Metal4 at the top.
+proc channel {width fixed total} {
     global verticals geometry track_pitch track_w tracks
     array set span {}
     foreach v $verticals {
@@ -300,27 +308,32 @@ proc channel {width fixed} {
         lassign $span($net) lo hi
         set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
     }
-    # a lone via still gets a Metal3 track long enough for its area rule
+    # a lone via still gets a track long enough for the Metal3 area rule
     foreach net [array names span] {
         lassign $span($net) lo hi
         if {$hi - $lo < 0.2} { set span($net) [list [expr {$lo - 0.1}] [expr {$hi + 0.1}]] }
     }
     array set tracks {}
-    set used {}
+    array set layer {}
     set index 0
+    set top {}
     foreach group $fixed {
-        foreach {net lo hi} $group {
+        set nets [lassign $group track_layer place]
+        foreach {net lo hi} $nets {
             if {$lo eq "*"} { set lo [lindex $span($net) 0] }
             if {$hi eq "*"} { set hi [lindex $span($net) 1] }
             set span($net) [list $lo $hi]
-            set tracks($net) $index
+            set layer($net) $track_layer
+            if {$place eq "top"} { lappend top $net } else { set tracks($net) $index }
         }
-        lappend used [list]
-        incr index
+        if {$place ne "top"} { incr index }
     }
     set free {}
     foreach net [array names span] {
-        if {![info exists tracks($net)]} { lappend free [list $net {*}$span($net)] }
+        if {![info exists layer($net)]} {
+            lappend free [list $net {*}$span($net)]
+            set layer($net) metal3
+        }
     }
     set occupied {}
     foreach item [lsort -real -index 1 $free] {
@@ -330,15 +343,16 @@ proc channel {width fixed} {
         if {$t == [llength $occupied]} { lappend occupied $hi } else { lset occupied $t $hi }
         set tracks($net) [expr {$index + $t}]
     }
-    set count [expr {$index + [llength $occupied]}]
+    set count [expr {$index + [llength $occupied] + 1}]
+    foreach net $top { set tracks($net) [expr {max($total, $count) - 1}] }
 
     foreach net [array names span] {
         lassign $span($net) lo hi
         set y [expr {$geometry(channel_bottom) + $tracks($net) * $track_pitch}]
         set x1 [expr {$lo == 0 ? 0 : $lo - 0.15}]
         set x2 [expr {$hi == $width ? $width : $hi + 0.15}]
-        rect metal3 $x1 [expr {$y - $track_w / 2}] $x2 [expr {$y + $track_w / 2}]
-        set geometry(track,$net) [list $y $lo $hi]
+        rect $layer($net) $x1 [expr {$y - $track_w / 2}] $x2 [expr {$y + $track_w / 2}]
+        set geometry(track,$net) [list $y $lo $hi $layer($net)]
     }
     foreach v $verticals {
         lassign $v net x y1 y2
@@ -348,6 +362,7 @@ proc channel {width fixed} {
         set hi [expr {max($y1, $y2, $y) + 0.15}]
         rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
         via2 $x $y
+        if {$layer($net) eq "metal4"} { via3 $x $y }
     }
     return $count
 }
@@ -380,7 +395,7 @@ proc draw_cell {name body fixed tracks {count 0}} {
     array set device_count {p 0 n 0}
     set width [uplevel #0 $body]
     set fixed_list [subst $fixed]
-    set used [channel $width $fixed_list]
+    set used [channel $width $fixed_list $tracks]
     if {$count} { return $used }
     if {$used > $tracks} { error "$name needs $used tracks" }
     rails $width
@@ -427,15 +442,15 @@ proc tail_body {} {
 
 # Every cell gets the same channel, so rails and tracks line up. The channel height
 # depends on the track count, so each cell is first drawn in a scratch cell to count them.
-set stage_fixed {{vbn 0 $width} {a_in 0 * a_out * $width} {b_in 0 * b_out * $width}}
-set tail_fixed {{vbn 0 $width} {a_in 0 *} {b_in 0 *}}
+set stage_fixed {{metal3 bottom vbn 0 $width} {metal4 bottom a_in 0 * a_out * $width} {metal4 top b_in 0 * b_out * $width}}
+set tail_fixed {{metal3 bottom vbn 0 $width} {metal4 bottom a_in 0 *} {metal4 top b_in 0 *}}
 set cells [list \
     tdc_stage {stage_body vbn} $stage_fixed \
     tdc_stage_in {stage_body vdd} $stage_fixed \
     tdc_tail tail_body $tail_fixed]
 set channel_tracks 0
 foreach {name body fixed} $cells {
-    set used [draw_cell scratch $body $fixed 12 1]
+    set used [draw_cell scratch $body $fixed 0 1]
     if {$used > $channel_tracks} { set channel_tracks $used }
     load tdc_line
     cellname delete scratch
@@ -482,8 +497,8 @@ set line_width [expr {$x + $width(tdc_tail)}]
 array set track $cell_tracks(tdc_stage)
 proc track_port {name net x0 index} {
     global track
-    lassign $track(track,$net) y lo hi
-    cell_port $name metal3 [expr {$x0 + $lo}] $y $index signal
+    lassign $track(track,$net) y lo hi layer
+    cell_port $name $layer [expr {$x0 + $lo}] $y $index signal
 }
 set index 1
 track_port a_in a_in 0 $index
