@@ -7,7 +7,7 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean headroom layout layout-picture
+.PHONY: all netlists rtl test signoff check clean headroom layout layout-alt layout-picture
 
 all: netlists rtl
 
@@ -63,6 +63,22 @@ build/layout/tdc_line.spice: $(LINE_NETLISTS) $(TAP_INV) spice/tdc_stage.spice s
 		spice/tdc_stage.spice >> $@
 	sed -E 's/^(x[sd]([0-9]+) .*) vbn vdd vss tdc_stage$$/\1 tap\2 vbn vdd vss tdc_stage/; /^xd0 /a xd0t b0 tap0 vdd vss tap_inv' \
 		spice/tdc_line.spice >> $@
+
+# Second size set, to show that the script follows the sizes: longer starvers and switches in
+# two fingers. Its schematic is the first one with those sizes put in.
+ALT_SIZES := starve_w 3.0 starve_l 4.0 starve_nf 2 switch_w 2.0 switch_nf 2 inv_wp 2.4
+layout-alt: build/layout_alt/tdc_line.mag build/layout_alt/tdc_line.spice
+
+build/layout_alt/tdc_line.mag: layout/tdc_line.tcl
+	rm -rf $(@D)/*.mag
+	@mkdir -p $(@D)
+	cd $(@D) && TDC_LAYOUT_SIZES="$(ALT_SIZES)" magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/tdc_line.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep "^tdc_line:" $(@D)/magic.log
+
+build/layout_alt/tdc_line.spice: build/layout/tdc_line.spice
+	@mkdir -p $(@D)
+	sed -E 's/^(XMP[12] .*) w=1.6u l=0.13u ng=1/\1 w=2.4u l=0.13u ng=2/; s/^(XMN[12] .*) w=1.0u l=0.13u ng=1/\1 w=2.0u l=0.13u ng=2/; s/^(XMS[12] .*) w=1.8u l=2.25u ng=1/\1 w=3.0u l=4.0u ng=2/' $< > $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -19,7 +19,7 @@ xline a_in b_in q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xline.a0) v(xline.a32) v(xline.b0) v(xline.b32) v(strobe)
+save v(vdd) v(xline.a0) v(xline.a32) v(xline.b0) v(xline.b32) v(strobe)
 tran 10p 16n
 let half = 0.5 * v(vdd)[0]
 meas tran ta0 when v(xline.a0)=half rise=1

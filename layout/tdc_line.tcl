@@ -1,8 +1,9 @@
 # tdc_line: one tdc_stage drawn from kit devices, tiled 33 times between the row ends
 
-# device sizes (um)
+# device sizes (um), W as in the schematic, for all fingers together
 set inv_wp 1.6
-set inv_wn 1.0
+set switch_w 1.0
+set switch_nf 1
 set inv_l 0.13
 set starve_w 1.8
 set starve_l 2.25
@@ -211,16 +212,20 @@ proc column {x side pmos nmos gate} {
 
 # Buffer columns from x: inverter, switch, inverter, switch, dummy arbiter input.
 # Returns the x past the last column.
+# The inverters' PMOS take the switches' finger count, so that their strips line up.
 proc buffer {x side in out prefix switch_gate} {
-    global inv_wp inv_wn inv_l starve_w starve_l starve_nf load_wp load_wn gate_l column_gap
+    global inv_wp switch_w switch_nf inv_l starve_w starve_l starve_nf load_wp load_wn gate_l column_gap
     set mid ${prefix}mid
     set s1 ${prefix}s1
     set s2 ${prefix}s2
+    set wp [expr {$inv_wp / $switch_nf}]
+    set wn [expr {$switch_w / $switch_nf}]
+    set ws [expr {$starve_w / $starve_nf}]
     set list [list \
-        [list [list $inv_wp $inv_l 1 0 $mid vdd] [list $inv_wn $inv_l 1 0 $mid $s1] $in] \
-        [list "" [list $starve_w $starve_l $starve_nf 0 $s1 vss] $switch_gate] \
-        [list [list $inv_wp $inv_l 1 0 $out vdd] [list $inv_wn $inv_l 1 0 $out $s2] $mid] \
-        [list "" [list $starve_w $starve_l $starve_nf 0 $s2 vss] $switch_gate] \
+        [list [list $wp $inv_l $switch_nf 0 $mid vdd] [list $wn $inv_l $switch_nf 0 $mid $s1] $in] \
+        [list "" [list $ws $starve_l $starve_nf 0 $s1 vss] $switch_gate] \
+        [list [list $wp $inv_l $switch_nf 0 $out vdd] [list $wn $inv_l $switch_nf 0 $out $s2] $mid] \
+        [list "" [list $ws $starve_l $starve_nf 0 $s2 vss] $switch_gate] \
         [list [list $load_wp $gate_l 1 0 vdd vdd] [list $load_wn $gate_l 1 0 vss vss] $mid]]
     if {$side < 0} { set list [lreverse $list] }
     foreach spec $list {
@@ -371,9 +376,9 @@ proc channel {width fixed total} {
 # twice: once to count its tracks, then for real.
 proc plan {tracks} {
     global geometry rail_w track_pitch
-    global inv_wn inv_wp starve_w load_wn load_wp nand_wn nand_wp out_wn out_wp tap_wn tap_wp
-    set wn [expr {max($inv_wn, $starve_w, $load_wn, $nand_wn, $out_wn, $tap_wn)}]
-    set wp [expr {max($inv_wp, $load_wp, $nand_wp, $out_wp, $tap_wp)}]
+    global switch_w switch_nf inv_wp starve_w starve_nf load_wn load_wp nand_wn nand_wp out_wn out_wp tap_wn tap_wp
+    set wn [expr {max($switch_w / $switch_nf, $starve_w / $starve_nf, $load_wn, $nand_wn, $out_wn, $tap_wn)}]
+    set wp [expr {max($inv_wp / $switch_nf, $load_wp, $nand_wp, $out_wp, $tap_wp)}]
     set geometry(vss_rail) [expr {$rail_w / 2}]
     set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
     set geometry(channel_bottom) [expr {$geometry(n_top) + 0.37 + 0.5}]
