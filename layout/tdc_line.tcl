@@ -365,6 +365,12 @@ proc channel {width fixed total} {
         if {$y2 eq "up" || $y2 eq "down"} { set y2 $y }
         set lo [expr {min($y1, $y2, $y) - 0.15}]
         set hi [expr {max($y1, $y2, $y) + 0.15}]
+        # Metal2 area rule on short verticals
+        if {$hi - $lo < 0.75} {
+            set extra [expr {ceil((0.75 - ($hi - $lo)) / 0.01) * 0.005}]
+            set lo [expr {$lo - $extra}]
+            set hi [expr {$hi + $extra}]
+        }
         rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
         via2 $x $y
         if {$layer($net) eq "metal4"} { via3 $x $y }
@@ -381,9 +387,9 @@ proc plan {tracks} {
     set wp [expr {max($inv_wp / $switch_nf, $load_wp, $nand_wp, $out_wp, $tap_wp)}]
     set geometry(vss_rail) [expr {$rail_w / 2}]
     set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
-    set geometry(channel_bottom) [expr {$geometry(n_top) + 0.37 + 0.5}]
+    set geometry(channel_bottom) [expr {$geometry(n_top) + 0.5}]
     set channel_top [expr {$geometry(channel_bottom) + ($tracks - 1) * $track_pitch}]
-    set geometry(p_bottom) [expr {$channel_top + 0.5 + 0.37}]
+    set geometry(p_bottom) [expr {$channel_top + 0.5}]
     set geometry(well_bottom) [expr {$geometry(p_bottom) - 0.6}]
     set geometry(vdd_rail) [expr {$geometry(p_bottom) + $wp + 0.35 + $rail_w / 2}]
     set geometry(well_top) [expr {$geometry(vdd_rail) + $rail_w / 2 + 0.3}]
