@@ -64,6 +64,14 @@ build/layout/tdc_line.spice: $(LINE_NETLISTS) $(TAP_INV) spice/tdc_stage.spice s
 	sed -E 's/^(x[sd]([0-9]+) .*) vbn vdd vss tdc_stage$$/\1 tap\2 vbn vdd vss tdc_stage/; /^xd0 /a xd0t b0 tap0 vdd vss tap_inv' \
 		spice/tdc_line.spice >> $@
 
+# picture of both row ends for the documentation, from the GDS that Magic writes
+layout-picture: doc/tdc_line_layout.png
+
+doc/tdc_line_layout.png: build/layout/tdc_line.mag scripts/layout_picture.py
+	printf 'gds readonly true\nload tdc_line\ngds write tdc_line.gds\nquit -noprompt\n' > build/layout/write_gds.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) write_gds.tcl > write_gds.log 2>&1
+	klayout -zz -r scripts/layout_picture.py -rd gds=build/layout/tdc_line.gds -rd out=$@
+
 # Second size set, to show that the script follows the sizes: longer starvers and switches in
 # two fingers. Its schematic is the first one with those sizes put in.
 ALT_SIZES := starve_w 3.0 starve_l 4.0 starve_nf 2 switch_w 2.0 switch_nf 2 inv_wp 2.4

@@ -7,7 +7,8 @@ vbias vbn_source 0 0.65
 rbias vbn_source vbn 1k
 cbias vbn 0 10p
 
-* start and stop rise together through 100 Ohm with 30 ps edges
+* start and stop rise together through 100 Ohm with 30 ps edges; 32 ns covers the
+* extracted start chain at ss_hot
 vstart start_source 0 pwl(0 0 100p 0 130p {vdd})
 rstart start_source a_in 100
 vstop stop_source 0 pwl(0 0 100p 0 130p {vdd})
@@ -20,7 +21,7 @@ xline a_in b_in q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q1
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vdd) v(xline.a0) v(xline.a32) v(xline.b0) v(xline.b32) v(strobe)
-tran 10p 16n
+tran 10p 32n
 let half = 0.5 * v(vdd)[0]
 meas tran ta0 when v(xline.a0)=half rise=1
 meas tran ta32 when v(xline.a32)=half rise=1
