@@ -170,6 +170,8 @@ proc column {x side pmos nmos gate} {
                 rect metal1 [expr {$sx - 0.13}] $bottom [expr {$sx + 0.13}] $geometry(vss_rail)
             } elseif {$net eq "vdd" || $net eq "vss"} {
                 error "supply $net on the wrong device kind at $sx"
+            } elseif {[string index $net 0] eq "~"} {
+                lappend ::links($net) [list $sx $bottom $top]
             } else {
                 via1 $sx $via_y
                 # pad along the strip, for Metal1 area on the narrow devices
@@ -215,9 +217,11 @@ proc column {x side pmos nmos gate} {
 # The inverters' PMOS take the switches' finger count, so that their strips line up.
 proc buffer {x side in out prefix switch_gate} {
     global inv_wp switch_w switch_nf inv_l starve_w starve_l starve_nf load_wp load_wn gate_l column_gap
+    # with an odd finger count the switch source is its last strip, beside the starver's drain
+    set link [expr {$switch_nf % 2 ? "~" : ""}]
     set mid ${prefix}mid
-    set s1 ${prefix}s1
-    set s2 ${prefix}s2
+    set s1 $link${prefix}s1
+    set s2 $link${prefix}s2
     set wp [expr {$inv_wp / $switch_nf}]
     set wn [expr {$switch_w / $switch_nf}]
     set ws [expr {$starve_w / $starve_nf}]
@@ -255,8 +259,8 @@ proc arbiter_half {x side a nb na m q} {
     global nand_wp nand_wn out_wp out_wn gate_l column_gap
     set list [list \
         [list [list $out_wp $gate_l 1 0 $q vdd] [list $out_wn $gate_l 1 0 $q vss] $na] \
-        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 1 $m vss] $a] \
-        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 0 $na $m] $nb]]
+        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 1 ~$m vss] $a] \
+        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 1 $na ~$m] $nb]]
     set centres {}
     foreach spec $list {
         lassign $spec pmos nmos gate
@@ -297,6 +301,25 @@ proc rails {width} {
     rect nwell -0.3 $geometry(well_bottom) [expr {$width + 0.3}] $geometry(well_top)
     rect nsd 0 [expr {$vdd - 0.2}] $width [expr {$vdd + 0.2}]
     rect nsc 0.3 [expr {$vdd - 0.13}] [expr {$width - 0.3}] [expr {$vdd + 0.13}]
+}
+
+# Links: a net named ~NAME joins two neighbouring NMOS strips with a Metal1 bar low across
+# them, and takes no vertical or track (the stacked pull-down's middle node).
+proc links {} {
+    foreach net [array names ::links] {
+        set xs {}
+        set low -1e9
+        set high 1e9
+        foreach strip $::links($net) {
+            lassign $strip x bottom top
+            lappend xs $x
+            set low [expr {max($low, $bottom)}]
+            set high [expr {min($high, $top)}]
+        }
+        if {[llength $xs] != 2 || $high - $low < 0.16} { error "link $net cannot be drawn" }
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] $low [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$low + 0.16}]
+    }
+    array unset ::links
 }
 
 # Channel: one Metal3 track per net, nets whose spans do not overlap share a track.
@@ -344,7 +367,7 @@ proc channel {width fixed total} {
     foreach item [lsort -real -index 1 $free] {
         lassign $item net lo hi
         set t 0
-        while {$t < [llength $occupied] && [lindex $occupied $t] > $lo - 0.8} { incr t }
+        while {$t < [llength $occupied] && [lindex $occupied $t] > $lo - 0.55} { incr t }
         if {$t == [llength $occupied]} { lappend occupied $hi } else { lset occupied $t $hi }
         set tracks($net) [expr {$index + $t}]
     }
@@ -404,7 +427,9 @@ proc draw_cell {name body fixed tracks {count 0}} {
     set verticals {}
     catch {unset geometry(tap_end)}
     array set device_count {p 0 n 0}
+    array unset ::links
     set width [uplevel #0 $body]
+    links
     set fixed_list [subst $fixed]
     set used [channel $width $fixed_list $tracks]
     if {$count} { return $used }
