@@ -35,6 +35,7 @@ set track_pitch 0.6
 set column_gap 0.46
 set strip_offset 0.19
 set jog_offset 0.52
+set chain_layer metal5
 
 cellname rename (UNNAMED) tdc_line
 load tdc_line
@@ -81,6 +82,12 @@ proc via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
     rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc via2 {x y} {
@@ -324,8 +331,9 @@ proc links {} {
 
 # Channel: one Metal3 track per net, nets whose spans do not overlap share a track.
 # Each fixed group is {layer place net lo hi ...} and keeps its track in every cell, so the
-# tiles join by abutment. vbn runs at the bottom, with the start chain on Metal4 above it so
-# that no local Metal3 track lies beside vbn, and the stop chain on Metal4 at the top.
+# tiles join by abutment. vbn runs at the bottom, with the start chain above it on the
+# chain layer (Metal5) so that no local Metal3 track lies beside vbn, and the stop chain at
+# the top. Metal5 keeps the two long chains far from the substrate and the local tracks.
 proc channel {width fixed total} {
     global verticals geometry track_pitch track_w tracks
     array set span {}
@@ -396,7 +404,8 @@ proc channel {width fixed total} {
         }
         rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
         via2 $x $y
-        if {$layer($net) eq "metal4"} { via3 $x $y }
+        if {$layer($net) in {metal4 metal5}} { via3 $x $y }
+        if {$layer($net) eq "metal5"} { via4 $x $y }
     }
     return $count
 }
@@ -430,6 +439,7 @@ proc draw_cell {name body fixed tracks {count 0}} {
     array unset ::links
     set width [uplevel #0 $body]
     links
+    set chain_layer $::chain_layer
     set fixed_list [subst $fixed]
     set used [channel $width $fixed_list $tracks]
     if {$count} { return $used }
@@ -478,8 +488,8 @@ proc tail_body {} {
 
 # Every cell gets the same channel, so rails and tracks line up. The channel height
 # depends on the track count, so each cell is first drawn in a scratch cell to count them.
-set stage_fixed {{metal3 bottom vbn 0 $width} {metal4 bottom a_in 0 * a_out * $width} {metal4 top b_in 0 * b_out * $width}}
-set tail_fixed {{metal3 bottom vbn 0 $width} {metal4 bottom a_in 0 *} {metal4 top b_in 0 *}}
+set stage_fixed {{metal3 bottom vbn 0 $width} {$chain_layer bottom a_in 0 * a_out * $width} {$chain_layer top b_in 0 * b_out * $width}}
+set tail_fixed {{metal3 bottom vbn 0 $width} {$chain_layer bottom a_in 0 *} {$chain_layer top b_in 0 *}}
 set cells [list \
     tdc_stage {stage_body vbn} $stage_fixed \
     tdc_stage_in {stage_body vdd} $stage_fixed \
