@@ -260,39 +260,37 @@ proc inverter {x in out} {
     return [expr {$centre + $right + $column_gap}]
 }
 
-# Arbiter columns of the a half, from the outside in: output inverter, input pair, feedback
-# pair. The b half is their mirror image about the centre line.
-proc arbiter_half {x side a nb na m q} {
+# Arbiter half from the outside in: output inverter, input pair, feedback pair. The stop
+# half of the stage is drawn the same way and placed upside down above the start half, so
+# the two NAND halves are mirror images about the stage's centre line (the shared vdd rail).
+proc arbiter_half {x input feedback output m q} {
     global nand_wp nand_wn out_wp out_wn gate_l column_gap
-    set list [list \
-        [list [list $out_wp $gate_l 1 0 $q vdd] [list $out_wn $gate_l 1 0 $q vss] $na] \
-        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 1 ~$m vss] $a] \
-        [list [list $nand_wp $gate_l 1 0 $na vdd] [list $nand_wn $gate_l 1 1 $na ~$m] $nb]]
-    set centres {}
-    foreach spec $list {
+    foreach spec [list \
+        [list [list $out_wp $gate_l 1 0 $q vdd] [list $out_wn $gate_l 1 0 $q vss] $output] \
+        [list [list $nand_wp $gate_l 1 0 $output vdd] [list $nand_wn $gate_l 1 1 ~$m vss] $input] \
+        [list [list $nand_wp $gate_l 1 0 $output vdd] [list $nand_wn $gate_l 1 1 $output ~$m] $feedback]] {
         lassign $spec pmos nmos gate
         lassign [column_extent [list $pmos $nmos]] left right
         set centre [expr {$x + $left}]
-        lappend centres [list $centre $spec]
+        column $centre 1 $pmos $nmos $gate
         set x [expr {$centre + $right + $column_gap}]
     }
-    return [list $x $centres]
+    return $x
 }
 
-proc arbiter {x a b q qb} {
-    global column_gap
-    lassign [arbiter_half $x 1 $a nb na m1 $q] end centres
-    set axis [expr {$end - $column_gap / 2.0}]
-    foreach item $centres {
-        lassign $item centre spec
-        column $centre 1 {*}$spec
+# Jumper: a Metal2 slot from a channel track across the P row to the cell's top edge, where
+# the upside-down half continues it. The vss jumper joins the two halves' vss rails.
+proc jumper {x net} {
+    global geometry column_gap
+    set centre [expr {$x + 0.1}]
+    if {$net eq "vss"} {
+        via1 $centre $geometry(vss_rail)
+        rect metal2 [expr {$centre - 0.1}] [expr {$geometry(vss_rail) - 0.15}] \
+            [expr {$centre + 0.1}] [expr {$geometry(vdd_rail) + 0.15}]
+    } else {
+        lappend ::verticals [list $net $centre $geometry(vdd_rail) down]
     }
-    lassign [arbiter_half $x 1 $b na nb m2 $qb] end centres
-    foreach item $centres {
-        lassign $item centre spec
-        column [expr {2 * $axis - $centre}] -1 {*}$spec
-    }
-    return [expr {2 * $axis - $x + $column_gap}]
+    return [expr {$centre + 0.1 + $column_gap}]
 }
 
 # Rails, taps and wells across the cell's width.
@@ -330,11 +328,11 @@ proc links {} {
 }
 
 # Channel: one Metal3 track per net, nets whose spans do not overlap share a track.
-# Each fixed group is {layer place net lo hi ...} and keeps its track in every cell, so the
-# tiles join by abutment. vbn runs at the bottom, with the start chain above it on the
-# chain layer (Metal5) so that no local Metal3 track lies beside vbn, and the stop chain at
-# the top. Metal5 keeps the two long chains far from the substrate and the local tracks.
-proc channel {width fixed total} {
+# Each fixed group is {layer net lo hi ...}, from the bottom, and keeps its track in every
+# cell so that the tiles join by abutment. vbn runs at the bottom with the chain above it on
+# the chain layer (Metal5), so that no local Metal3 track lies beside vbn. Metal5 keeps the
+# long chains far from the substrate and the local tracks.
+proc channel {width fixed} {
     global verticals geometry track_pitch track_w tracks
     array set span {}
     foreach v $verticals {
@@ -352,17 +350,16 @@ proc channel {width fixed total} {
     array set tracks {}
     array set layer {}
     set index 0
-    set top {}
     foreach group $fixed {
-        set nets [lassign $group track_layer place]
+        set nets [lassign $group track_layer]
         foreach {net lo hi} $nets {
             if {$lo eq "*"} { set lo [lindex $span($net) 0] }
             if {$hi eq "*"} { set hi [lindex $span($net) 1] }
             set span($net) [list $lo $hi]
             set layer($net) $track_layer
-            if {$place eq "top"} { lappend top $net } else { set tracks($net) $index }
+            set tracks($net) $index
         }
-        if {$place ne "top"} { incr index }
+        incr index
     }
     set free {}
     foreach net [array names span] {
@@ -379,8 +376,7 @@ proc channel {width fixed total} {
         if {$t == [llength $occupied]} { lappend occupied $hi } else { lset occupied $t $hi }
         set tracks($net) [expr {$index + $t}]
     }
-    set count [expr {$index + [llength $occupied] + 1}]
-    foreach net $top { set tracks($net) [expr {max($total, $count) - 1}] }
+    set count [expr {$index + [llength $occupied]}]
 
     foreach net [array names span] {
         lassign $span($net) lo hi
@@ -428,8 +424,9 @@ proc plan {tracks} {
     set geometry(height) [expr {$geometry(vdd_rail) + $rail_w / 2}]
 }
 
-# One cell from a drawing procedure. Returns its width, or with count set, only its track count.
-proc draw_cell {name body fixed tracks {count 0}} {
+# One row cell from a drawing procedure, at least min_width wide. Returns its width and the
+# tracks that it needs.
+proc draw_cell {name body fixed tracks {min_width 0}} {
     global verticals geometry device_count
     load $name
     plan $tracks
@@ -437,15 +434,12 @@ proc draw_cell {name body fixed tracks {count 0}} {
     catch {unset geometry(tap_end)}
     array set device_count {p 0 n 0}
     array unset ::links
-    set width [uplevel #0 $body]
+    set width [expr {max([uplevel #0 $body], $min_width)}]
     links
     set chain_layer $::chain_layer
-    set fixed_list [subst $fixed]
-    set used [channel $width $fixed_list $tracks]
-    if {$count} { return $used }
-    if {$used > $tracks} { error "$name needs $used tracks" }
+    set used [channel $width [subst $fixed]]
     rails $width
-    return $width
+    return [list $width $used]
 }
 
 proc cell_port {name layer x y index use} {
@@ -455,26 +449,32 @@ proc cell_port {name layer x y index use} {
     port use $use
 }
 
-# stage body: starved buffer, arbiter, fixed buffer, tap inverter
-proc stage_body {switch_gate} {
-    global column_gap
+# start half: starved buffer, arbiter half, jumpers, and room for the stop half's tap
+proc start_body {switch_gate} {
+    global column_gap tap_wp tap_wn gate_l
     set x [expr {$column_gap / 2}]
     set x [buffer $x 1 a_in a_out sa_ $switch_gate]
+    set x [arbiter_half $x a_out nb na m1 q]
+    foreach net {na nb vss} { set x [jumper $x $net] }
+    lassign [column_extent [list [list $tap_wp $gate_l 1] [list $tap_wn $gate_l 1]]] left right
+    return [expr {$x + $left + $right + $column_gap / 2}]
+}
+
+# stop half: fixed buffer, arbiter half, jumpers, tap inverter
+proc stop_body {} {
+    global column_gap
+    set x [expr {$column_gap / 2}]
     set x [buffer $x 1 b_in b_out sb_ vdd]
-    set x [arbiter $x a_out b_out q qb]
+    set x [arbiter_half $x b_out na nb m2 qb]
+    foreach net {na nb vss} { set x [jumper $x $net] }
     set x [inverter $x b_out tap]
     return [expr {$x - $column_gap / 2}]
 }
 
-# row end: stop chain end load, then the strobe buffers and the kit buffer
-proc tail_body {} {
-    global column_gap stop_end_loads strobe_buffers tail geometry
+# row end: strobe buffers and the kit buffer on the start chain, end loads on the stop chain
+proc tail_start_body {} {
+    global column_gap strobe_buffers tail geometry
     set x [expr {$column_gap / 2}]
-    set in b_in
-    for {set i 1} {$i <= $stop_end_loads} {incr i} {
-        set x [buffer $x 1 $in sl$i sl${i}_ vdd]
-        set in sl$i
-    }
     set in a_in
     for {set i 1} {$i <= $strobe_buffers} {incr i} {
         set x [buffer $x 1 $in st$i st${i}_ vdd]
@@ -483,34 +483,51 @@ proc tail_body {} {
     set tail(kit_x) $x
     lappend ::verticals [list $in [expr {$x + 1.95}] [expr {$geometry(vss_rail) + 1.68}] up]
     set geometry(tap_end) [expr {$x - 0.3}]
-    return [expr {$x + 2.4 + $column_gap}]
+    set x [expr {$x + 2.4 + $column_gap}]
+    return [jumper $x vss]
 }
 
-# Every cell gets the same channel, so rails and tracks line up. The channel height
-# depends on the track count, so each cell is first drawn in a scratch cell to count them.
-set stage_fixed {{metal3 bottom vbn 0 $width} {$chain_layer bottom a_in 0 * a_out * $width} {$chain_layer top b_in 0 * b_out * $width}}
-set tail_fixed {{metal3 bottom vbn 0 $width} {$chain_layer bottom a_in 0 *} {$chain_layer top b_in 0 *}}
-set cells [list \
-    tdc_stage {stage_body vbn} $stage_fixed \
-    tdc_stage_in {stage_body vdd} $stage_fixed \
-    tdc_tail tail_body $tail_fixed]
+proc tail_stop_body {} {
+    global column_gap stop_end_loads
+    set x [expr {$column_gap / 2}]
+    set in b_in
+    for {set i 1} {$i <= $stop_end_loads} {incr i} {
+        set x [buffer $x 1 $in sl$i sl${i}_ vdd]
+        set in sl$i
+    }
+    return [jumper $x vss]
+}
+
+# Every row cell gets the same channel, so rails and tracks line up. The channel height
+# depends on the track count, so each cell is first drawn in a scratch cell to count them
+# and to find the widths that the two halves of a tile must share.
+set start_fixed {{metal3 vbn 0 $width} {$chain_layer a_in 0 * a_out * $width}}
+set stop_fixed {{$chain_layer b_in 0 * b_out * $width}}
+set tail_start_fixed {{metal3 vbn 0 $width} {$chain_layer a_in 0 *}}
+set tail_stop_fixed {{$chain_layer b_in 0 *}}
+set halves [list \
+    tdc_start {start_body vbn} $start_fixed tdc_stage \
+    tdc_start_in {start_body vdd} $start_fixed tdc_stage \
+    tdc_stop stop_body $stop_fixed tdc_stage \
+    tdc_tail_start tail_start_body $tail_start_fixed tdc_tail \
+    tdc_tail_stop tail_stop_body $tail_stop_fixed tdc_tail]
 set channel_tracks 0
-foreach {name body fixed} $cells {
-    set used [draw_cell scratch $body $fixed 0 1]
-    if {$used > $channel_tracks} { set channel_tracks $used }
+foreach {name body fixed tile} $halves {
+    lassign [draw_cell scratch $body $fixed 0] cell_width used
+    set channel_tracks [expr {max($channel_tracks, $used)}]
+    set tile_width($tile) [expr {max([info exists tile_width($tile)] ? $tile_width($tile) : 0, $cell_width)}]
     load tdc_line
     cellname delete scratch
 }
-foreach {name body fixed} $cells {
-    set width($name) [draw_cell $name $body $fixed $channel_tracks]
+foreach {name body fixed tile} $halves {
+    lassign [draw_cell $name $body $fixed $channel_tracks $tile_width($tile)] cell_width used
+    if {$cell_width != $tile_width($tile)} { error "$name is wider than its tile" }
     set cell_tracks($name) [array get geometry track,*]
-    set counts($name) [list $device_count(p) $device_count(n)]
     foreach key [array names geometry track,*] { unset geometry($key) }
 }
-if {abs($width(tdc_stage_in) - $width(tdc_stage)) > 1e-6} { error "dummy and stage widths differ" }
 
 # kit buffer on the tail, its rail taps are its own
-load tdc_tail
+load tdc_tail_start
 set kit_x $tail(kit_x)
 set kit_y $geometry(vss_rail)
 box $kit_x $kit_y $kit_x $kit_y
@@ -518,6 +535,24 @@ getcell sg13g2_buf_2 0 child 0 0
 identify xsb
 via1 [expr {$kit_x + 1.95}] [expr {$kit_y + 1.68}]
 rect metal1 $kit_x [expr {$kit_y + 3.7}] [expr {$kit_x + 2.4}] $geometry(vdd_rail)
+# its well joined to the P row's, where the gap between them would be a notch
+rect nwell [expr {$kit_x - 0.24}] [expr {$kit_y + 4.0}] [expr {$kit_x + 2.64}] $geometry(well_bottom)
+
+# tiles: the stop half upside down on the start half, sharing the vdd rail
+set mirror_y [expr {2 * $geometry(vdd_rail)}]
+foreach {tile start stop} {tdc_stage tdc_start tdc_stop tdc_stage_in tdc_start_in tdc_stop \
+        tdc_tail tdc_tail_start tdc_tail_stop} {
+    load $tile
+    box 0 0 0 0
+    getcell $start 0 child 0 0
+    identify xstart
+    box 0 $mirror_y 0 $mirror_y
+    getcell $stop v child 0 0
+    identify xstop
+}
+set width(tdc_stage) $tile_width(tdc_stage)
+set width(tdc_stage_in) $tile_width(tdc_stage)
+set width(tdc_tail) $tile_width(tdc_tail)
 
 # line: input dummy, measuring stages, output dummy, tail
 load tdc_line
@@ -539,27 +574,28 @@ getcell tdc_tail 0 child 0 0
 identify xtail
 set line_width [expr {$x + $width(tdc_tail)}]
 
-# ports in the schematic's order
-array set track $cell_tracks(tdc_stage)
-proc track_port {name net x0 index} {
-    global track
+# ports in the schematic's order, those of the stop half upside down
+proc track_port {name half net x0 index} {
+    global cell_tracks mirror_y
+    array set track $cell_tracks($half)
     lassign $track(track,$net) y lo hi layer
+    if {$half eq "tdc_stop"} { set y [expr {$mirror_y - $y}] }
     cell_port $name $layer [expr {$x0 + $lo}] $y $index signal
 }
 set index 1
-track_port a_in a_in 0 $index
-track_port b_in b_in 0 [incr index]
+track_port a_in tdc_start a_in 0 $index
+track_port b_in tdc_stop b_in 0 [incr index]
 for {set k 1} {$k <= $stages} {incr k} {
-    track_port q[expr {$k - 1}] q $stage_x($k) [incr index]
+    track_port q[expr {$k - 1}] tdc_start q $stage_x($k) [incr index]
 }
-track_port qb_end qb $stage_x($stages) [incr index]
+track_port qb_end tdc_stop qb $stage_x($stages) [incr index]
 cell_port strobe metal1 [expr {$tail_x + $kit_x + 1.1}] [expr {$kit_y + 1.5}] [incr index] signal
-track_port vbn vbn 0 [incr index]
+track_port vbn tdc_start vbn 0 [incr index]
 cell_port vdd metal1 0.3 $geometry(vdd_rail) [incr index] power
 cell_port vss metal1 0.3 $geometry(vss_rail) [incr index] ground
 
 puts [format "tdc_line: %.2f x %.2f um, stage %.2f um wide, %d tracks" \
-    $line_width $geometry(height) $width(tdc_stage) $channel_tracks]
+    $line_width $mirror_y $width(tdc_stage) $channel_tracks]
 # only the kit cells placed here are written
 foreach name [cellname list allcells] {
     if {[string match sg13g2_* $name] && $name ne "sg13g2_buf_2"} { cellname delete $name }
