@@ -130,21 +130,20 @@ proc column_extent {devices} {
 }
 
 # A column is a PMOS over an NMOS (either may be absent) sharing the gate net. Each device
-# is {w l nf flip drain source}. side is +1 with the gate jog to the right, -1 mirrored.
+# is {w l nf flip drain source}, flipped with the drain on the right. The gate jogs right.
 # Every terminal on a channel net gets a Metal2 vertical, collected in ::verticals.
-proc column {x side pmos nmos gate} {
-    global geometry verticals device_count
+proc column {x pmos nmos gate} {
+    global geometry verticals
     set ynt $geometry(n_top)
     set ypb $geometry(p_bottom)
     set half [expr {[lindex [column_extent [list $pmos $nmos]] 0] - 0.1}]
-    set xgate [expr {$x + $side * ($half + $::jog_offset)}]
+    set xgate [expr {$x + $half + $::jog_offset}]
     array set strip_net {}
     set gate_via {}
 
     foreach kind {p n} device [list $pmos $nmos] {
         if {$device eq ""} continue
         lassign $device w l nf flip drain source
-        incr device_count($kind)
         set cell [device $kind $w $l $nf]
         if {$kind eq "n"} {
             set y0 [expr {$ynt - $w / 2.0 + 0.095}]
@@ -159,15 +158,14 @@ proc column {x side pmos nmos gate} {
             set pad [expr {$ypb - 0.22}]
             set via_y [expr {$bottom + 0.11}]
         }
-        set mirrored [expr {($flip ? 1 : 0) ^ ($side < 0 ? 1 : 0)}]
         box $x $y0 $x $y0
-        if {$mirrored} { getcell $cell h child 0 0 } else { getcell $cell 0 child 0 0 }
+        if {$flip} { getcell $cell h child 0 0 } else { getcell $cell 0 child 0 0 }
 
         # strips: drain first from the drawn left unless flipped
         set positions [strips $l $nf]
         set i 0
         foreach offset $positions {
-            set sx [expr {$x + ($side < 0 ? -$offset : $offset)}]
+            set sx [expr {$x + $offset}]
             set is_drain [expr {($i % 2 == 0) ^ ($flip ? 1 : 0)}]
             set net [expr {$is_drain ? $drain : $source}]
             incr i
@@ -199,7 +197,7 @@ proc column {x side pmos nmos gate} {
 
         # gate pads joined and jogged past the last strip
         set gate_xs [gates $l $nf]
-        set first [expr {$x + ($side < 0 ? -1 : 1) * [lindex $gate_xs 0]}]
+        set first [expr {$x + [lindex $gate_xs 0]}]
         rect metal1 $first [expr {$pad - 0.08}] $xgate [expr {$pad + 0.08}]
         via1 $xgate $pad
         lappend gate_via $pad
@@ -219,10 +217,10 @@ proc column {x side pmos nmos gate} {
     }
 }
 
-# Buffer columns from x: inverter, switch, inverter, switch, dummy arbiter input.
-# Returns the x past the last column.
-# The inverters' PMOS take the switches' finger count, so that their strips line up.
-proc buffer {x side in out prefix switch_gate} {
+# Buffer columns from x: inverter, starver, inverter, starver, dummy arbiter input. Returns
+# the x past the last column. The inverters' PMOS take the switches' finger count, so that
+# their strips line up.
+proc buffer {x in out prefix switch_gate} {
     global inv_wp switch_w switch_nf inv_l starve_w starve_l starve_nf load_wp load_wn gate_l column_gap
     # with an odd finger count the switch source is its last strip, beside the starver's drain
     set link [expr {$switch_nf % 2 ? "~" : ""}]
@@ -238,13 +236,11 @@ proc buffer {x side in out prefix switch_gate} {
         [list [list $wp $inv_l $switch_nf 0 $out vdd] [list $wn $inv_l $switch_nf 0 $out $s2] $mid] \
         [list "" [list $ws $starve_l $starve_nf 0 $s2 vss] $switch_gate] \
         [list [list $load_wp $gate_l 1 0 vdd vdd] [list $load_wn $gate_l 1 0 vss vss] $mid]]
-    if {$side < 0} { set list [lreverse $list] }
     foreach spec $list {
         lassign $spec pmos nmos gate
         lassign [column_extent [list $pmos $nmos]] left right
-        if {$side < 0} { lassign [list $right $left] left right }
         set centre [expr {$x + $left}]
-        column $centre $side $pmos $nmos $gate
+        column $centre $pmos $nmos $gate
         set x [expr {$centre + $right + $column_gap}]
     }
     return $x
@@ -256,7 +252,7 @@ proc inverter {x in out} {
     set nmos [list $tap_wn $gate_l 1 0 $out vss]
     lassign [column_extent [list $pmos $nmos]] left right
     set centre [expr {$x + $left}]
-    column $centre 1 $pmos $nmos $in
+    column $centre $pmos $nmos $in
     return [expr {$centre + $right + $column_gap}]
 }
 
@@ -272,7 +268,7 @@ proc arbiter_half {x input feedback output m q} {
         lassign $spec pmos nmos gate
         lassign [column_extent [list $pmos $nmos]] left right
         set centre [expr {$x + $left}]
-        column $centre 1 $pmos $nmos $gate
+        column $centre $pmos $nmos $gate
         set x [expr {$centre + $right + $column_gap}]
     }
     return $x
@@ -427,12 +423,11 @@ proc plan {tracks} {
 # One row cell from a drawing procedure, at least min_width wide. Returns its width and the
 # tracks that it needs.
 proc draw_cell {name body fixed tracks {min_width 0}} {
-    global verticals geometry device_count
+    global verticals geometry
     load $name
     plan $tracks
     set verticals {}
     catch {unset geometry(tap_end)}
-    array set device_count {p 0 n 0}
     array unset ::links
     set width [expr {max([uplevel #0 $body], $min_width)}]
     links
@@ -453,7 +448,7 @@ proc cell_port {name layer x y index use} {
 proc start_body {switch_gate} {
     global column_gap tap_wp tap_wn gate_l
     set x [expr {$column_gap / 2}]
-    set x [buffer $x 1 a_in a_out sa_ $switch_gate]
+    set x [buffer $x a_in a_out sa_ $switch_gate]
     set x [arbiter_half $x a_out nb na m1 q]
     foreach net {na nb vss} { set x [jumper $x $net] }
     lassign [column_extent [list [list $tap_wp $gate_l 1] [list $tap_wn $gate_l 1]]] left right
@@ -464,7 +459,7 @@ proc start_body {switch_gate} {
 proc stop_body {} {
     global column_gap
     set x [expr {$column_gap / 2}]
-    set x [buffer $x 1 b_in b_out sb_ vdd]
+    set x [buffer $x b_in b_out sb_ vdd]
     set x [arbiter_half $x b_out na nb m2 qb]
     foreach net {na nb vss} { set x [jumper $x $net] }
     set x [inverter $x b_out tap]
@@ -477,7 +472,7 @@ proc tail_start_body {} {
     set x [expr {$column_gap / 2}]
     set in a_in
     for {set i 1} {$i <= $strobe_buffers} {incr i} {
-        set x [buffer $x 1 $in st$i st${i}_ vdd]
+        set x [buffer $x $in st$i st${i}_ vdd]
         set in st$i
     }
     set tail(kit_x) $x
@@ -492,7 +487,7 @@ proc tail_stop_body {} {
     set x [expr {$column_gap / 2}]
     set in b_in
     for {set i 1} {$i <= $stop_end_loads} {incr i} {
-        set x [buffer $x 1 $in sl$i sl${i}_ vdd]
+        set x [buffer $x $in sl$i sl${i}_ vdd]
         set in sl$i
     }
     return [jumper $x vss]
