@@ -1,13 +1,13 @@
 # Dead-time TDC build: netlists, logic, tests and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := buf_starved buf_fixed arbiter replica_launch phase_detector charge_pump bias_mirror
+CELLS := buf_starved buf_fixed arbiter tap_inv replica_launch phase_detector charge_pump bias_mirror
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean layout layout-alt layout-picture
+.PHONY: all netlists rtl test signoff check clean layout layout-alt layout-picture lock3t
 
 all: netlists rtl
 
@@ -33,7 +33,7 @@ build/sim/cells.inc: $(NETLISTS) spice/tdc_stage.spice spice/tdc_line.spice spic
 
 # tdc_line layout: Magic draws every cell into build/layout, where signoff reads the .mag files
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LINE_CELLS := buf_starved buf_fixed arbiter
+LINE_CELLS := buf_starved buf_fixed arbiter tap_inv
 LINE_NETLISTS := $(LINE_CELLS:%=build/cells/%.spice)
 
 layout: build/layout/tdc_line.mag build/layout/tdc_line.spice
@@ -46,18 +46,13 @@ build/layout/tdc_line.mag: layout/tdc_line.tcl
 	@grep "^tdc_line:" $(@D)/magic.log
 	@test -s $@
 
-# Schematic of the drawn line: the leaf cells, and the stage and line with the tap inverter on
-# every stop node (the stand-in tap_inv until its xschem cell exists). The drawn cells lose their
-# cparasitic wire loads, which LVS refuses and extraction replaces.
-TAP_INV := $(if $(wildcard cells/tap_inv.sch),build/cells/tap_inv.spice,layout/tap_inv.spice)
-build/layout/tdc_line.spice: $(LINE_NETLISTS) $(TAP_INV) spice/tdc_stage.spice spice/tdc_line.spice
+# Schematic of the drawn line: the leaf cells without their cparasitic wire loads, which LVS
+# refuses and extraction replaces, and the stage and line as they are.
+build/layout/tdc_line.spice: $(LINE_NETLISTS) spice/tdc_stage.spice spice/tdc_line.spice
 	@mkdir -p $(@D)
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d; /^XC[0-9]* .* cparasitic /d' \
-		$(LINE_NETLISTS) $(TAP_INV) > $@
-	sed 's/^\(\.subckt tdc_stage .* qb\) vbn/\1 tap vbn/; /^xarb /a xtap b_out tap vdd vss tap_inv' \
-		spice/tdc_stage.spice >> $@
-	sed -E 's/^(x[sd]([0-9]+) .*) vbn vdd vss tdc_stage$$/\1 tap\2 vbn vdd vss tdc_stage/; /^xd0 /a xd0t b0 tap0 vdd vss tap_inv' \
-		spice/tdc_line.spice >> $@
+		$(LINE_NETLISTS) > $@
+	cat spice/tdc_stage.spice spice/tdc_line.spice >> $@
 
 # picture of both row ends for the documentation, from the GDS that Magic writes
 layout-picture: doc/tdc_line_layout.png
@@ -82,6 +77,20 @@ build/layout_alt/tdc_line.mag: layout/tdc_line.tcl
 build/layout_alt/tdc_line.spice: build/layout/tdc_line.spice
 	@mkdir -p $(@D)
 	sed -E 's/^(XMP[12] .*) w=1.6u l=0.13u ng=1/\1 w=2.4u l=0.13u ng=2/; s/^(XMN[12] .*) w=1.0u l=0.13u ng=1/\1 w=2.0u l=0.13u ng=2/; s/^(XMS[12] .*) w=1.8u l=2.25u ng=1/\1 w=3.0u l=4.0u ng=2/' $< > $@
+
+# whole loop at tt started from the false-lock point near 3T, which must end locked at T
+# (40 to 80 CPU minutes, outside CI)
+LOCK3T := build/lock3t
+lock3t: build/sim/cells.inc build/rtl/tdc_bench_top.vvp
+	@mkdir -p $(LOCK3T)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(LOCK3T)/
+	sed 's|$$ROOT|$(CURDIR)|g; s|$$PDK_ROOT|$(PDK_ROOT)|g' benches/tdc_logic.inc > $(LOCK3T)/tdc_logic.inc
+	{ head -1 benches/tdc_lock_3t.sp; \
+	  printf '.lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n'; \
+	  printf '.option seed=1 klu\n.temp 27\n.param vdd=1.2\n.include ../sim/cells.inc\n'; \
+	  tail -n +2 benches/tdc_lock_3t.sp | grep -v '^\.include \.\./spice/'; } > $(LOCK3T)/run.sp
+	cd $(LOCK3T) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m tdc.lock_start $(LOCK3T)
 
 test: all
 	$(PYTHON) -m pytest -q tests
