@@ -1,15 +1,13 @@
 # tdc_line: one tdc_stage drawn from kit devices, tiled 33 times between the row ends
 
 # device sizes (um), W as in the schematic, for all fingers together
-set inv_wp 1.6
-set switch_w 1.0
+set inv_wp 3.2
+set switch_w 2.0
 set switch_nf 1
 set inv_l 0.13
-set starve_w 1.8
-set starve_l 2.25
+set starve_w 4.0
+set starve_l 1.0
 set starve_nf 1
-set load_wp 0.6
-set load_wn 0.8
 set nand_wp 0.6
 set nand_wn 0.8
 set out_wp 0.5
@@ -21,7 +19,7 @@ set gate_l 0.13
 # row
 set stages 32
 set strobe_buffers 4
-set stop_end_loads 1
+set stop_end_loads 0
 
 # size overrides, as "name value ..." in the environment
 if {[info exists env(TDC_LAYOUT_SIZES)]} {
@@ -35,7 +33,7 @@ set track_pitch 0.6
 set column_gap 0.46
 set strip_offset 0.19
 set jog_offset 0.52
-set chain_layer metal5
+set chain_layer metal3
 
 cellname rename (UNNAMED) tdc_line
 load tdc_line
@@ -116,8 +114,8 @@ proc gates {l nf} {
     return $result
 }
 
-# Half widths of a column left and right of its centre, jog side to the right.
-proc column_extent {devices} {
+# Half widths of a column left and right of its centre, jog side to the right unless told.
+proc column_extent {devices {jog right}} {
     global strip_offset jog_offset
     set half 0
     foreach device $devices {
@@ -126,18 +124,21 @@ proc column_extent {devices} {
         set s [lindex [strips $l $nf] end]
         if {$s > $half} { set half $s }
     }
-    return [list [expr {$half + 0.1}] [expr {$half + $jog_offset + 0.1}]]
+    set extent [list [expr {$half + 0.1}] [expr {$half + $jog_offset + 0.1}]]
+    return [expr {$jog eq "left" ? [lreverse $extent] : $extent}]
 }
 
 # A column is a PMOS over an NMOS (either may be absent) sharing the gate net. Each device
-# is {w l nf flip drain source}, flipped with the drain on the right. The gate jogs right.
-# Every terminal on a channel net gets a Metal2 vertical, collected in ::verticals.
-proc column {x pmos nmos gate} {
+# is {w l nf flip drain source}, flipped with the drain on the right. The gate jogs to the
+# side given, away from the drain. Every terminal on a track gets a Metal2 vertical,
+# collected in ::verticals.
+proc column {x pmos nmos gate {jog right}} {
     global geometry verticals
     set ynt $geometry(n_top)
     set ypb $geometry(p_bottom)
     set half [expr {[lindex [column_extent [list $pmos $nmos]] 0] - 0.1}]
-    set xgate [expr {$x + $half + $::jog_offset}]
+    set side [expr {$jog eq "left" ? -1 : 1}]
+    set xgate [expr {$x + $side * ($half + $::jog_offset)}]
     array set strip_net {}
     set gate_via {}
 
@@ -197,7 +198,7 @@ proc column {x pmos nmos gate} {
 
         # gate pads joined and jogged past the last strip
         set gate_xs [gates $l $nf]
-        set first [expr {$x + [lindex $gate_xs 0]}]
+        set first [expr {$x + [lindex $gate_xs [expr {$jog eq "left" ? "end" : 0}]]}]
         rect metal1 $first [expr {$pad - 0.08}] $xgate [expr {$pad + 0.08}]
         via1 $xgate $pad
         lappend gate_via $pad
@@ -217,11 +218,12 @@ proc column {x pmos nmos gate} {
     }
 }
 
-# Buffer columns from x: inverter, starver, inverter, starver, dummy arbiter input. Returns
-# the x past the last column. The inverters' PMOS take the switches' finger count, so that
-# their strips line up.
-proc buffer {x in out prefix switch_gate} {
-    global inv_wp switch_w switch_nf inv_l starve_w starve_l starve_nf load_wp load_wn gate_l column_gap
+# Buffer columns. The first inverter and its starver go at the left of the half, the
+# starver and the second inverter at the right, so that the chain node from one half's
+# second inverter to the next half's first inverter crosses only the arbiter input. The
+# inverters' PMOS take the switches' finger count, so that their strips line up.
+proc buffer_columns {which in out prefix switch_gate} {
+    global inv_wp switch_w switch_nf inv_l starve_w starve_l starve_nf
     # with an odd finger count the switch source is its last strip, beside the starver's drain
     set link [expr {$switch_nf % 2 ? "~" : ""}]
     set mid ${prefix}mid
@@ -230,20 +232,34 @@ proc buffer {x in out prefix switch_gate} {
     set wp [expr {$inv_wp / $switch_nf}]
     set wn [expr {$switch_w / $switch_nf}]
     set ws [expr {$starve_w / $starve_nf}]
-    set list [list \
-        [list [list $wp $inv_l $switch_nf 0 $mid vdd] [list $wn $inv_l $switch_nf 0 $mid $s1] $in] \
-        [list "" [list $ws $starve_l $starve_nf 0 $s1 vss] $switch_gate] \
-        [list [list $wp $inv_l $switch_nf 0 $out vdd] [list $wn $inv_l $switch_nf 0 $out $s2] $mid] \
-        [list "" [list $ws $starve_l $starve_nf 0 $s2 vss] $switch_gate] \
-        [list [list $load_wp $gate_l 1 0 vdd vdd] [list $load_wn $gate_l 1 0 vss vss] $mid]]
+    if {$which eq "first"} {
+        return [list \
+            [list [list $wp $inv_l $switch_nf 0 $mid vdd] [list $wn $inv_l $switch_nf 0 $mid $s1] $in] \
+            [list "" [list $ws $starve_l $starve_nf 0 $s1 vss] $switch_gate]]
+    }
+    # second half flipped, drain on the right towards the chain
+    return [list \
+        [list "" [list $ws $starve_l $starve_nf 1 $s2 vss] $switch_gate left] \
+        [list [list $wp $inv_l $switch_nf 1 $out vdd] [list $wn $inv_l $switch_nf 1 $out $s2] $mid left]]
+}
+
+proc place_columns {x list} {
+    global column_gap
     foreach spec $list {
-        lassign $spec pmos nmos gate
-        lassign [column_extent [list $pmos $nmos]] left right
+        lassign $spec pmos nmos gate jog
+        if {$jog eq ""} { set jog right }
+        lassign [column_extent [list $pmos $nmos] $jog] left right
         set centre [expr {$x + $left}]
-        column $centre $pmos $nmos $gate
+        lappend ::centres $centre
+        column $centre $pmos $nmos $gate $jog
         set x [expr {$centre + $right + $column_gap}]
     }
     return $x
+}
+
+proc buffer {x in out prefix switch_gate} {
+    set x [place_columns $x [buffer_columns first $in $out $prefix $switch_gate]]
+    return [place_columns $x [buffer_columns second $in $out $prefix $switch_gate]]
 }
 
 proc inverter {x in out} {
@@ -256,22 +272,19 @@ proc inverter {x in out} {
     return [expr {$centre + $right + $column_gap}]
 }
 
-# Arbiter half from the outside in: output inverter, input pair, feedback pair. The stop
-# half of the stage is drawn the same way and placed upside down above the start half, so
-# the two NAND halves are mirror images about the stage's centre line (the shared vdd rail).
-proc arbiter_half {x input feedback output m q} {
-    global nand_wp nand_wn out_wp out_wn gate_l column_gap
-    foreach spec [list \
-        [list [list $out_wp $gate_l 1 0 $q vdd] [list $out_wn $gate_l 1 0 $q vss] $output] \
-        [list [list $nand_wp $gate_l 1 0 $output vdd] [list $nand_wn $gate_l 1 1 ~$m vss] $input] \
-        [list [list $nand_wp $gate_l 1 0 $output vdd] [list $nand_wn $gate_l 1 1 $output ~$m] $feedback]] {
-        lassign $spec pmos nmos gate
-        lassign [column_extent [list $pmos $nmos]] left right
-        set centre [expr {$x + $left}]
-        column $centre $pmos $nmos $gate
-        set x [expr {$centre + $right + $column_gap}]
-    }
-    return $x
+# Arbiter half: the output inverter, and the input and feedback pairs. The stop half of
+# the stage is drawn the same way and placed upside down above the start half, so the two
+# NAND halves are mirror images about the stage's centre line (the shared vdd rail).
+proc arbiter_output {x output q} {
+    global out_wp out_wn gate_l
+    return [place_columns $x [list [list [list $out_wp $gate_l 1 0 $q vdd] [list $out_wn $gate_l 1 0 $q vss] $output]]]
+}
+
+proc arbiter_inputs {x input feedback output m} {
+    global nand_wp nand_wn gate_l
+    return [place_columns $x [list \
+        [list [list $nand_wp $gate_l 1 0 $output vdd] [list $nand_wn $gate_l 1 1 ~$m vss] $input left] \
+        [list [list $nand_wp $gate_l 1 0 $output vdd] [list $nand_wn $gate_l 1 1 $output ~$m] $feedback]]]
 }
 
 # Jumper: a Metal2 slot from a channel track across the P row to the cell's top edge, where
@@ -287,6 +300,16 @@ proc jumper {x net} {
         lappend ::verticals [list $net $centre $geometry(vdd_rail) down]
     }
     return [expr {$centre + 0.1 + $column_gap}]
+}
+
+# Drop: a Metal2 slot from a channel track across the N row to the cell's outer edge, where
+# a strobe delay can pick the net up. Every stop half has one, used or not.
+proc drop {x net} {
+    global column_gap
+    set centre [expr {$x + 0.1}]
+    set ::drop_x($net) $centre
+    if {$net ne ""} { lappend ::verticals [list $net $centre 0.15 up] }
+    return [expr {$centre + 0.1 + $column_gap / 2}]
 }
 
 # Rails, taps and wells across the cell's width.
@@ -323,13 +346,33 @@ proc links {} {
     array unset ::links
 }
 
-# Channel: one Metal3 track per net, nets whose spans do not overlap share a track.
-# Each fixed group is {layer net lo hi ...}, from the bottom, and keeps its track in every
-# cell so that the tiles join by abutment. vbn runs at the bottom with the chain above it on
-# the chain layer (Metal5), so that no local Metal3 track lies beside vbn. Metal5 keeps the
-# long chains far from the substrate and the local tracks.
-proc channel {width fixed} {
-    global verticals geometry track_pitch track_w tracks
+# Tracks. The channel between the N and P rows holds only the buffers' own nodes: the chain
+# on a fixed track and the inner nodes (*mid) beside it, so that each of their terminals
+# reaches its track by a short Metal2 step across the channel. Every other net runs on a
+# Metal3 track over the N row, counted from the row's top edge down. Each fixed group is
+# {layer net lo hi ...} and keeps its track in every cell so that the tiles join by abutment.
+# Nets whose spans do not overlap share a track.
+proc track_y {kind index} {
+    global geometry track_pitch
+    if {$kind eq "inner"} { return [expr {$geometry(channel_bottom) + $index * $track_pitch}] }
+    return [expr {$geometry(n_top) - 0.45 - $index * $track_pitch}]
+}
+
+proc pack {nets first} {
+    set occupied {}
+    set result {}
+    foreach item [lsort -real -index 1 $nets] {
+        lassign $item net lo hi
+        set t 0
+        while {$t < [llength $occupied] && [lindex $occupied $t] > $lo - 0.55} { incr t }
+        if {$t == [llength $occupied]} { lappend occupied $hi } else { lset occupied $t $hi }
+        lappend result $net [expr {$first + $t}]
+    }
+    return [list $result [expr {$first + [llength $occupied]}]]
+}
+
+proc channel {width inner_fixed outer_fixed} {
+    global verticals geometry track_w tracks
     array set span {}
     foreach v $verticals {
         set net [lindex $v 0]
@@ -344,39 +387,41 @@ proc channel {width fixed} {
         if {$hi - $lo < 0.2} { set span($net) [list [expr {$lo - 0.1}] [expr {$hi + 0.1}]] }
     }
     array set tracks {}
+    array set kind {}
     array set layer {}
-    set index 0
-    foreach group $fixed {
-        set nets [lassign $group track_layer]
-        foreach {net lo hi} $nets {
-            if {$lo eq "*"} { set lo [lindex $span($net) 0] }
-            if {$hi eq "*"} { set hi [lindex $span($net) 1] }
-            set span($net) [list $lo $hi]
-            set layer($net) $track_layer
-            set tracks($net) $index
+    foreach which {inner outer} fixed [list $inner_fixed $outer_fixed] {
+        set index 0
+        foreach group $fixed {
+            set nets [lassign $group track_layer]
+            foreach {net lo hi} $nets {
+                if {$lo eq "*"} { set lo [lindex $span($net) 0] }
+                if {$hi eq "*"} { set hi [lindex $span($net) 1] }
+                set span($net) [list $lo $hi]
+                set layer($net) $track_layer
+                set tracks($net) $index
+                set kind($net) $which
+            }
+            incr index
         }
-        incr index
+        set count($which) $index
     }
-    set free {}
+    set free(inner) {}
+    set free(outer) {}
     foreach net [array names span] {
-        if {![info exists layer($net)]} {
-            lappend free [list $net {*}$span($net)]
+        if {![info exists kind($net)]} {
+            set kind($net) [expr {[string match *mid $net] ? "inner" : "outer"}]
             set layer($net) metal3
+            lappend free($kind($net)) [list $net {*}$span($net)]
         }
     }
-    set occupied {}
-    foreach item [lsort -real -index 1 $free] {
-        lassign $item net lo hi
-        set t 0
-        while {$t < [llength $occupied] && [lindex $occupied $t] > $lo - 0.55} { incr t }
-        if {$t == [llength $occupied]} { lappend occupied $hi } else { lset occupied $t $hi }
-        set tracks($net) [expr {$index + $t}]
+    foreach which {inner outer} {
+        lassign [pack $free($which) $count($which)] assigned count($which)
+        foreach {net index} $assigned { set tracks($net) $index }
     }
-    set count [expr {$index + [llength $occupied]}]
 
     foreach net [array names span] {
         lassign $span($net) lo hi
-        set y [expr {$geometry(channel_bottom) + $tracks($net) * $track_pitch}]
+        set y [track_y $kind($net) $tracks($net)]
         set x1 [expr {$lo == 0 ? 0 : $lo - 0.15}]
         set x2 [expr {$hi == $width ? $width : $hi + 0.15}]
         rect $layer($net) $x1 [expr {$y - $track_w / 2}] $x2 [expr {$y + $track_w / 2}]
@@ -384,7 +429,7 @@ proc channel {width fixed} {
     }
     foreach v $verticals {
         lassign $v net x y1 y2
-        set y [expr {$geometry(channel_bottom) + $tracks($net) * $track_pitch}]
+        set y [track_y $kind($net) $tracks($net)]
         if {$y2 eq "up" || $y2 eq "down"} { set y2 $y }
         set lo [expr {min($y1, $y2, $y) - 0.15}]
         set hi [expr {max($y1, $y2, $y) + 0.15}]
@@ -399,20 +444,21 @@ proc channel {width fixed} {
         if {$layer($net) in {metal4 metal5}} { via3 $x $y }
         if {$layer($net) eq "metal5"} { via4 $x $y }
     }
-    return $count
+    return [list $count(inner) $count(outer)]
 }
 
-# Vertical plan. The channel height depends on the track count, so each cell is drawn
+# Vertical plan. The channel height depends on the inner track count, so each cell is drawn
 # twice: once to count its tracks, then for real.
 proc plan {tracks} {
     global geometry rail_w track_pitch
-    global switch_w switch_nf inv_wp starve_w starve_nf load_wn load_wp nand_wn nand_wp out_wn out_wp tap_wn tap_wp
-    set wn [expr {max($switch_w / $switch_nf, $starve_w / $starve_nf, $load_wn, $nand_wn, $out_wn, $tap_wn)}]
-    set wp [expr {max($inv_wp / $switch_nf, $load_wp, $nand_wp, $out_wp, $tap_wp)}]
+    global switch_w switch_nf inv_wp starve_w starve_nf nand_wn nand_wp out_wn out_wp tap_wn tap_wp
+    set wn [expr {max($switch_w / $switch_nf, $starve_w / $starve_nf, $nand_wn, $out_wn, $tap_wn)}]
+    set wp [expr {max($inv_wp / $switch_nf, $nand_wp, $out_wp, $tap_wp)}]
     set geometry(vss_rail) [expr {$rail_w / 2}]
     set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
+    set geometry(outer_room) [expr {int(floor(($wn - 0.3) / $track_pitch)) + 1}]
     set geometry(channel_bottom) [expr {$geometry(n_top) + 0.5}]
-    set channel_top [expr {$geometry(channel_bottom) + ($tracks - 1) * $track_pitch}]
+    set channel_top [expr {$geometry(channel_bottom) + (max($tracks, 1) - 1) * $track_pitch}]
     set geometry(p_bottom) [expr {$channel_top + 0.5}]
     set geometry(well_bottom) [expr {$geometry(p_bottom) - 0.6}]
     set geometry(vdd_rail) [expr {$geometry(p_bottom) + $wp + 0.35 + $rail_w / 2}]
@@ -432,7 +478,9 @@ proc draw_cell {name body fixed tracks {min_width 0}} {
     set width [expr {max([uplevel #0 $body], $min_width)}]
     links
     set chain_layer $::chain_layer
-    set used [channel $width [subst $fixed]]
+    lassign [subst $fixed] inner outer
+    lassign [channel $width $inner $outer] used outer_used
+    if {$outer_used > $geometry(outer_room)} { error "$name needs $outer_used tracks over its N row" }
     rails $width
     return [list $width $used]
 }
@@ -444,26 +492,48 @@ proc cell_port {name layer x y index use} {
     port use $use
 }
 
-# start half: starved buffer, arbiter half, jumpers, and room for the stop half's tap
-proc start_body {switch_gate} {
+# Half order: first inverter and starver, arbiter output and jumpers, starver and second
+# inverter, arbiter inputs, tap. The start half leaves the tap's room empty, so that both
+# chain nodes are as long.
+proc half_body {in out prefix switch_gate input feedback output m q tap} {
     global column_gap tap_wp tap_wn gate_l
     set x [expr {$column_gap / 2}]
-    set x [buffer $x a_in a_out sa_ $switch_gate]
-    set x [arbiter_half $x a_out nb na m1 q]
+    set ::centres {}
+    set x [place_columns $x [buffer_columns first $in $out $prefix $switch_gate]]
+    set ::starver_centre [lindex $::centres 1]
+    set x [arbiter_output $x $output $q]
     foreach net {na nb vss} { set x [jumper $x $net] }
-    lassign [column_extent [list [list $tap_wp $gate_l 1] [list $tap_wn $gate_l 1]]] left right
-    return [expr {$x + $left + $right + $column_gap / 2}]
+    set x [place_columns $x [buffer_columns second $in $out $prefix $switch_gate]]
+    set x [arbiter_inputs $x $input $feedback $output $m]
+    if {$tap} {
+        set x [inverter $x $out tap]
+        return [drop $x tap]
+    }
+    return [drop [tap_stand_in $x $out] ""]
 }
 
-# stop half: fixed buffer, arbiter half, jumpers, tap inverter
+# The tap's gate pads and vertical without the tap, so that the start chain carries the same
+# wiring as the stop chain.
+proc tap_stand_in {x net} {
+    global tap_wp tap_wn gate_l column_gap geometry jog_offset
+    lassign [column_extent [list [list $tap_wp $gate_l 1] [list $tap_wn $gate_l 1]]] left right
+    set centre [expr {$x + $left}]
+    set xgate [expr {$centre + $left - 0.1 + $jog_offset}]
+    set pads [list [expr {$geometry(p_bottom) - 0.22}] [expr {$geometry(n_top) + 0.22}]]
+    foreach pad $pads {
+        rect metal1 $centre [expr {$pad - 0.08}] $xgate [expr {$pad + 0.08}]
+        via1 $xgate $pad
+    }
+    lappend ::verticals [list $net $xgate {*}$pads]
+    return [expr {$centre + $right + $column_gap}]
+}
+
+proc start_body {switch_gate} {
+    return [half_body a_in a_out sa_ $switch_gate a_out nb na m1 q 0]
+}
+
 proc stop_body {} {
-    global column_gap
-    set x [expr {$column_gap / 2}]
-    set x [buffer $x b_in b_out sb_ vdd]
-    set x [arbiter_half $x b_out na nb m2 qb]
-    foreach net {na nb vss} { set x [jumper $x $net] }
-    set x [inverter $x b_out tap]
-    return [expr {$x - $column_gap / 2}]
+    return [half_body b_in b_out sb_ vdd b_out na nb m2 qb 1]
 }
 
 # row end: strobe buffers and the kit buffer on the start chain, end loads on the stop chain
@@ -475,6 +545,8 @@ proc tail_start_body {} {
         set x [buffer $x $in st$i st${i}_ vdd]
         set in st$i
     }
+    # the kit buffer's well needs room from the last N device
+    set x [expr {$x + 0.5}]
     set tail(kit_x) $x
     lappend ::verticals [list $in [expr {$x + 1.95}] [expr {$geometry(vss_rail) + 1.68}] up]
     set geometry(tap_end) [expr {$x - 0.3}]
@@ -496,10 +568,10 @@ proc tail_stop_body {} {
 # Every row cell gets the same channel, so rails and tracks line up. The channel height
 # depends on the track count, so each cell is first drawn in a scratch cell to count them
 # and to find the widths that the two halves of a tile must share.
-set start_fixed {{metal3 vbn 0 $width} {$chain_layer a_in 0 * a_out * $width}}
-set stop_fixed {{$chain_layer b_in 0 * b_out * $width}}
-set tail_start_fixed {{metal3 vbn 0 $width} {$chain_layer a_in 0 *}}
-set tail_stop_fixed {{$chain_layer b_in 0 *}}
+set start_fixed {{{$chain_layer a_in 0 * a_out * $width}} {{metal3 vbn 0 $width}}}
+set stop_fixed {{{$chain_layer b_in 0 * b_out * $width}} {}}
+set tail_start_fixed {{{$chain_layer a_in 0 *}} {{metal3 vbn 0 $width}}}
+set tail_stop_fixed {{} {}}
 set halves [list \
     tdc_start {start_body vbn} $start_fixed tdc_stage \
     tdc_start_in {start_body vdd} $start_fixed tdc_stage \
@@ -518,6 +590,10 @@ foreach {name body fixed tile} $halves {
     lassign [draw_cell $name $body $fixed $channel_tracks $tile_width($tile)] cell_width used
     if {$cell_width != $tile_width($tile)} { error "$name is wider than its tile" }
     set cell_tracks($name) [array get geometry track,*]
+    if {$name eq "tdc_stop"} {
+        set stop_drop $drop_x(tap)
+        set stop_starver $starver_centre
+    }
     foreach key [array names geometry track,*] { unset geometry($key) }
 }
 
@@ -569,6 +645,69 @@ getcell tdc_tail 0 child 0 0
 identify xtail
 set line_width [expr {$x + $width(tdc_tail)}]
 
+# Stop-chain strobes: an inverter, a delay cell and a buffer from the kit above the stop half
+# of stages 16 and 32, on the shared vss rail, fed from the tap's drop. Their vdd comes down
+# on Metal5 to the stage's centre rail over the next stage's first starver, where no
+# Metal2 crosses the rail.
+proc via1_narrow {x y} {
+    rect metal1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc supply_stack {x y} {
+    via1 $x $y
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+    via2 $x $y
+    via3 $x $y
+    via4 $x $y
+}
+
+proc strobe_chain {stage name} {
+    global stage_x width mirror_y geometry stop_drop stop_starver
+    set drop [expr {$stage_x($stage) + $stop_drop}]
+    set x0 [expr {$drop - 0.47}]
+    # the kit cells' vss rail sits just above the stage's, so that their substrate taps
+    # keep their spacing, and is joined to it in Metal1
+    set y0 [expr {$mirror_y + 0.5}]
+    rect metal1 $x0 [expr {$mirror_y - 0.3}] [expr {$x0 + 7.68}] $y0
+    foreach cell {sg13g2_inv_1 sg13g2_dlygate4sd1_1 sg13g2_buf_2} offset {0 1.44 5.28} suffix {1 2 3} {
+        box [expr {$x0 + $offset}] $y0 [expr {$x0 + $offset}] $y0
+        getcell $cell 0 child 0 0
+        identify x${name}$suffix
+    }
+
+    # tap drop to the inverter's input
+    rect metal2 [expr {$drop - 0.1}] [expr {$mirror_y - 0.3}] [expr {$drop + 0.1}] [expr {$y0 + 1.835}]
+    via1 $drop [expr {$y0 + 1.685}]
+
+    # inverter to delay cell
+    set xy [expr {$x0 + 0.97}]
+    set xa [expr {$x0 + 1.98}]
+    via1_narrow $xy [expr {$y0 + 2.4}]
+    via1_narrow $xa [expr {$y0 + 1.685}]
+    rect metal2 [expr {$xy - 0.1}] [expr {$y0 + 1.585}] [expr {$xy + 0.1}] [expr {$y0 + 2.55}]
+    rect metal2 [expr {$xy - 0.1}] [expr {$y0 + 1.585}] [expr {$xa + 0.1}] [expr {$y0 + 1.785}]
+
+    # delay cell to buffer
+    set xx [expr {$x0 + 4.795}]
+    set xb [expr {$x0 + 7.23}]
+    via1 $xx [expr {$y0 + 1.245}]
+    via1 $xb [expr {$y0 + 1.68}]
+    rect metal2 [expr {$xx - 0.1}] [expr {$y0 + 1.145}] [expr {$xb + 0.1}] [expr {$y0 + 1.345}]
+    rect metal2 [expr {$xb - 0.1}] [expr {$y0 + 1.145}] [expr {$xb + 0.1}] [expr {$y0 + 1.83}]
+
+    # vdd from the stage's centre rail
+    set xs [expr {$stage_x([expr {$stage + 1}]) + $stop_starver}]
+    if {$xs < $x0 + 0.3 || $xs > $x0 + 7.38} { error "vdd strap at $xs misses the strobe cells" }
+    supply_stack $xs $geometry(vdd_rail)
+    supply_stack $xs [expr {$y0 + 3.78}]
+    rect metal5 [expr {$xs - 0.15}] $geometry(vdd_rail) [expr {$xs + 0.15}] [expr {$y0 + 3.78}]
+    return [list [expr {$x0 + 5.28 + 1.1}] [expr {$y0 + 1.5}]]
+}
+set mid_strobe [strobe_chain [expr {$stages / 2}] sm]
+set stop_strobe [strobe_chain $stages se]
+
 # ports in the schematic's order, those of the stop half upside down
 proc track_port {name half net x0 index} {
     global cell_tracks mirror_y
@@ -584,7 +723,10 @@ for {set k 1} {$k <= $stages} {incr k} {
     track_port q[expr {$k - 1}] tdc_start q $stage_x($k) [incr index]
 }
 track_port qb_end tdc_stop qb $stage_x($stages) [incr index]
+track_port qb_mid tdc_stop qb $stage_x([expr {$stages / 2}]) [incr index]
 cell_port strobe metal1 [expr {$tail_x + $kit_x + 1.1}] [expr {$kit_y + 1.5}] [incr index] signal
+cell_port strobe_stop metal1 {*}$stop_strobe [incr index] signal
+cell_port strobe_mid metal1 {*}$mid_strobe [incr index] signal
 track_port vbn tdc_start vbn 0 [incr index]
 cell_port vdd metal1 0.3 $geometry(vdd_rail) [incr index] power
 cell_port vss metal1 0.3 $geometry(vss_rail) [incr index] ground
@@ -593,7 +735,9 @@ puts [format "tdc_line: %.2f x %.2f um, stage %.2f um wide, %d tracks" \
     $line_width $mirror_y $width(tdc_stage) $channel_tracks]
 # only the kit cells placed here are written
 foreach name [cellname list allcells] {
-    if {[string match sg13g2_* $name] && $name ne "sg13g2_buf_2"} { cellname delete $name }
+    if {[string match sg13g2_* $name] && $name ni {sg13g2_buf_2 sg13g2_inv_1 sg13g2_dlygate4sd1_1}} {
+        cellname delete $name
+    }
 }
 writeall force
 quit -noprompt
