@@ -355,7 +355,7 @@ proc links {} {
 proc track_y {kind index} {
     global geometry track_pitch
     if {$kind eq "inner"} { return [expr {$geometry(channel_bottom) + $index * $track_pitch}] }
-    return [expr {$geometry(n_top) - 0.45 - $index * $track_pitch}]
+    return [expr {$geometry(n_top) - 0.75 - $index * $track_pitch}]
 }
 
 proc pack {nets first} {
@@ -456,7 +456,7 @@ proc plan {tracks} {
     set wp [expr {max($inv_wp / $switch_nf, $nand_wp, $out_wp, $tap_wp)}]
     set geometry(vss_rail) [expr {$rail_w / 2}]
     set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
-    set geometry(outer_room) [expr {int(floor(($wn - 0.3) / $track_pitch)) + 1}]
+    set geometry(outer_room) [expr {int(floor(($wn - 0.6) / $track_pitch)) + 1}]
     set geometry(channel_bottom) [expr {$geometry(n_top) + 0.5}]
     set channel_top [expr {$geometry(channel_bottom) + (max($tracks, 1) - 1) * $track_pitch}]
     set geometry(p_bottom) [expr {$channel_top + 0.5}]
