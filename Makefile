@@ -62,9 +62,9 @@ doc/tdc_line_layout.png: build/layout/tdc_line.mag scripts/layout_picture.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) write_gds.tcl > write_gds.log 2>&1
 	klayout -zz -r scripts/layout_picture.py -rd gds=build/layout/tdc_line.gds -rd out=$@
 
-# Second size set, to show that the script follows the sizes: longer starvers and switches in
-# two fingers. Its schematic is the first one with those sizes put in.
-ALT_SIZES := starve_w 3.0 starve_l 4.0 starve_nf 2 switch_w 2.0 switch_nf 2 inv_wp 2.4
+# Second size set, to show that the script follows the sizes: switches, inverter PMOS and
+# starvers in two fingers each. Its schematic is the first one with those finger counts.
+ALT_SIZES := switch_nf 2 starve_nf 2
 layout-alt: build/layout_alt/tdc_line.mag build/layout_alt/tdc_line.spice
 
 build/layout_alt/tdc_line.mag: layout/tdc_line.tcl
@@ -76,7 +76,7 @@ build/layout_alt/tdc_line.mag: layout/tdc_line.tcl
 
 build/layout_alt/tdc_line.spice: build/layout/tdc_line.spice
 	@mkdir -p $(@D)
-	sed -E 's/^(XMP[12] .*) w=1.6u l=0.13u ng=1/\1 w=2.4u l=0.13u ng=2/; s/^(XMN[12] .*) w=1.0u l=0.13u ng=1/\1 w=2.0u l=0.13u ng=2/; s/^(XMS[12] .*) w=1.8u l=2.25u ng=1/\1 w=3.0u l=4.0u ng=2/' $< > $@
+	sed -E '/^\.subckt buf_(starved|fixed) /,/^\.ends/ s/^(X(MP|MN|MS)[12] .* ng=)1 /\12 /' $< > $@
 
 # whole loop at tt started from the false-lock point near 3T, which must end locked at T
 # (40 to 80 CPU minutes, outside CI)

@@ -4,7 +4,7 @@ Start chain transit of tdc_line at its own lock point, found by a secant on vbn
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhalf half 0 {vdd/2}
-vbias vbn_source 0 dc 0.55
+vbias vbn_source 0 dc 0.6
 rbias vbn_source vbn 1k
 cbias vbn 0 10p
 
@@ -27,7 +27,7 @@ let target = 2n
 let tolerance = 2p
 let step_limit = 0.1
 let vbn_floor = 0.3
-let vbn_now = 0.55
+let vbn_now = 0.6
 let vbn_next = 0
 let vbn_previous = 0
 let error_previous = 0
@@ -64,9 +64,9 @@ while iterations < 10
 
   * a slow line (positive error) needs more starving current
   if iterations = 1 | lock_error = error_previous
-    let vbn_next = vbn_now - 0.05
+    let vbn_next = vbn_now - 0.02
     if lock_error > 0
-      let vbn_next = vbn_now + 0.05
+      let vbn_next = vbn_now + 0.02
     end
   else
     let vbn_next = vbn_now - lock_error * (vbn_now - vbn_previous) / (lock_error - error_previous)

@@ -454,6 +454,8 @@ proc plan {tracks} {
     global switch_w switch_nf inv_wp starve_w starve_nf nand_wn nand_wp out_wn out_wp tap_wn tap_wp
     set wn [expr {max($switch_w / $switch_nf, $starve_w / $starve_nf, $nand_wn, $out_wn, $tap_wn)}]
     set wp [expr {max($inv_wp / $switch_nf, $nand_wp, $out_wp, $tap_wp)}]
+    # the N row is at least as tall as the tracks over it
+    set wn [expr {max($wn, 0.6 + ($::outer_tracks - 1) * $track_pitch)}]
     set geometry(vss_rail) [expr {$rail_w / 2}]
     set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
     set geometry(outer_room) [expr {int(floor(($wn - 0.6) / $track_pitch)) + 1}]
@@ -480,9 +482,11 @@ proc draw_cell {name body fixed tracks {min_width 0}} {
     set chain_layer $::chain_layer
     lassign [subst $fixed] inner outer
     lassign [channel $width $inner $outer] used outer_used
-    if {$outer_used > $geometry(outer_room)} { error "$name needs $outer_used tracks over its N row" }
+    if {$::outer_tracks > 0 && $outer_used > $geometry(outer_room)} {
+        error "$name needs $outer_used tracks over its N row"
+    }
     rails $width
-    return [list $width $used]
+    return [list $width $used $outer_used]
 }
 
 proc cell_port {name layer x y index use} {
@@ -579,13 +583,17 @@ set halves [list \
     tdc_tail_start tail_start_body $tail_start_fixed tdc_tail \
     tdc_tail_stop tail_stop_body $tail_stop_fixed tdc_tail]
 set channel_tracks 0
+set outer_tracks 0
+set most_outer 0
 foreach {name body fixed tile} $halves {
-    lassign [draw_cell scratch $body $fixed 0] cell_width used
+    lassign [draw_cell scratch $body $fixed 0] cell_width used outer_used
     set channel_tracks [expr {max($channel_tracks, $used)}]
+    set most_outer [expr {max($most_outer, $outer_used)}]
     set tile_width($tile) [expr {max([info exists tile_width($tile)] ? $tile_width($tile) : 0, $cell_width)}]
     load tdc_line
     cellname delete scratch
 }
+set outer_tracks $most_outer
 foreach {name body fixed tile} $halves {
     lassign [draw_cell $name $body $fixed $channel_tracks $tile_width($tile)] cell_width used
     if {$cell_width != $tile_width($tile)} { error "$name is wider than its tile" }
@@ -731,8 +739,8 @@ track_port vbn tdc_start vbn 0 [incr index]
 cell_port vdd metal1 0.3 $geometry(vdd_rail) [incr index] power
 cell_port vss metal1 0.3 $geometry(vss_rail) [incr index] ground
 
-puts [format "tdc_line: %.2f x %.2f um, stage %.2f um wide, %d tracks" \
-    $line_width $mirror_y $width(tdc_stage) $channel_tracks]
+puts [format "tdc_line: %.2f x %.2f um, stage %.2f um wide, %d channel and %d N-row tracks" \
+    $line_width $mirror_y $width(tdc_stage) $channel_tracks $outer_tracks]
 # only the kit cells placed here are written
 foreach name [cellname list allcells] {
     if {[string match sg13g2_* $name] && $name ni {sg13g2_buf_2 sg13g2_inv_1 sg13g2_dlygate4sd1_1}} {
