@@ -62,12 +62,10 @@ while iterations < 10
     break
   end
 
-  * a slow line (positive error) needs more starving current
+  * A slow line (positive error) needs more starving current. The first step assumes
+  * 40 mV for each ns of error, near the slope at every corner.
   if iterations = 1 | lock_error = error_previous
-    let vbn_next = vbn_now - 0.02
-    if lock_error > 0
-      let vbn_next = vbn_now + 0.02
-    end
+    let vbn_next = vbn_now + lock_error * 4e7
   else
     let vbn_next = vbn_now - lock_error * (vbn_now - vbn_previous) / (lock_error - error_previous)
   end
