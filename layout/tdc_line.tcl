@@ -348,14 +348,20 @@ proc links {} {
 
 # Tracks. The channel between the N and P rows holds only the buffers' own nodes: the chain
 # on a fixed track and the inner nodes (*mid) beside it, so that each of their terminals
-# reaches its track by a short Metal2 step across the channel. Every other net runs on a
-# Metal3 track over the N row, counted from the row's top edge down. Each fixed group is
+# reaches its track by a short Metal2 step across the channel. The arbiter's nodes run on
+# Metal3 tracks over the P row, near the jumpers that join the two halves, and every other
+# net over the N row, each counted from the row's inner edge outwards. Each fixed group is
 # {layer net lo hi ...} and keeps its track in every cell so that the tiles join by abutment.
 # Nets whose spans do not overlap share a track.
+set upper_nets {na nb q qb}
+
 proc track_y {kind index} {
     global geometry track_pitch
-    if {$kind eq "inner"} { return [expr {$geometry(channel_bottom) + $index * $track_pitch}] }
-    return [expr {$geometry(n_top) - 0.75 - $index * $track_pitch}]
+    switch $kind {
+        inner { return [expr {$geometry(channel_bottom) + $index * $track_pitch}] }
+        upper { return [expr {$geometry(p_bottom) + 0.75 + $index * $track_pitch}] }
+        default { return [expr {$geometry(n_top) - 0.75 - $index * $track_pitch}] }
+    }
 }
 
 proc pack {nets first} {
@@ -405,16 +411,22 @@ proc channel {width inner_fixed outer_fixed} {
         }
         set count($which) $index
     }
-    set free(inner) {}
-    set free(outer) {}
+    set count(upper) 0
+    foreach which {inner outer upper} { set free($which) {} }
     foreach net [array names span] {
         if {![info exists kind($net)]} {
-            set kind($net) [expr {[string match *mid $net] ? "inner" : "outer"}]
+            if {[string match *mid $net]} {
+                set kind($net) inner
+            } elseif {$net in $::upper_nets} {
+                set kind($net) upper
+            } else {
+                set kind($net) outer
+            }
             set layer($net) metal3
             lappend free($kind($net)) [list $net {*}$span($net)]
         }
     }
-    foreach which {inner outer} {
+    foreach which {inner outer upper} {
         lassign [pack $free($which) $count($which)] assigned count($which)
         foreach {net index} $assigned { set tracks($net) $index }
     }
@@ -444,7 +456,7 @@ proc channel {width inner_fixed outer_fixed} {
         if {$layer($net) in {metal4 metal5}} { via3 $x $y }
         if {$layer($net) eq "metal5"} { via4 $x $y }
     }
-    return [list $count(inner) $count(outer)]
+    return [list $count(inner) $count(outer) $count(upper)]
 }
 
 # Vertical plan. The channel height depends on the inner track count, so each cell is drawn
@@ -454,8 +466,10 @@ proc plan {tracks} {
     global switch_w switch_nf inv_wp starve_w starve_nf nand_wn nand_wp out_wn out_wp tap_wn tap_wp
     set wn [expr {max($switch_w / $switch_nf, $starve_w / $starve_nf, $nand_wn, $out_wn, $tap_wn)}]
     set wp [expr {max($inv_wp / $switch_nf, $nand_wp, $out_wp, $tap_wp)}]
-    # the N row is at least as tall as the tracks over it
+    # each row is at least as tall as the tracks over it
     set wn [expr {max($wn, 0.6 + ($::outer_tracks - 1) * $track_pitch)}]
+    set wp [expr {max($wp, 0.6 + ($::upper_tracks - 1) * $track_pitch)}]
+    set geometry(upper_room) [expr {int(floor(($wp - 0.6) / $track_pitch)) + 1}]
     set geometry(vss_rail) [expr {$rail_w / 2}]
     set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
     set geometry(outer_room) [expr {int(floor(($wn - 0.6) / $track_pitch)) + 1}]
@@ -481,12 +495,15 @@ proc draw_cell {name body fixed tracks {min_width 0}} {
     links
     set chain_layer $::chain_layer
     lassign [subst $fixed] inner outer
-    lassign [channel $width $inner $outer] used outer_used
+    lassign [channel $width $inner $outer] used outer_used upper_used
     if {$::outer_tracks > 0 && $outer_used > $geometry(outer_room)} {
         error "$name needs $outer_used tracks over its N row"
     }
+    if {$::outer_tracks > 0 && $upper_used > $geometry(upper_room)} {
+        error "$name needs $upper_used tracks over its P row"
+    }
     rails $width
-    return [list $width $used $outer_used]
+    return [list $width $used $outer_used $upper_used]
 }
 
 proc cell_port {name layer x y index use} {
@@ -584,16 +601,20 @@ set halves [list \
     tdc_tail_stop tail_stop_body $tail_stop_fixed tdc_tail]
 set channel_tracks 0
 set outer_tracks 0
+set upper_tracks 0
 set most_outer 0
+set most_upper 0
 foreach {name body fixed tile} $halves {
-    lassign [draw_cell scratch $body $fixed 0] cell_width used outer_used
+    lassign [draw_cell scratch $body $fixed 0] cell_width used outer_used upper_used
     set channel_tracks [expr {max($channel_tracks, $used)}]
     set most_outer [expr {max($most_outer, $outer_used)}]
+    set most_upper [expr {max($most_upper, $upper_used)}]
     set tile_width($tile) [expr {max([info exists tile_width($tile)] ? $tile_width($tile) : 0, $cell_width)}]
     load tdc_line
     cellname delete scratch
 }
 set outer_tracks $most_outer
+set upper_tracks $most_upper
 foreach {name body fixed tile} $halves {
     lassign [draw_cell $name $body $fixed $channel_tracks $tile_width($tile)] cell_width used
     if {$cell_width != $tile_width($tile)} { error "$name is wider than its tile" }
@@ -739,8 +760,8 @@ track_port vbn tdc_start vbn 0 [incr index]
 cell_port vdd metal1 0.3 $geometry(vdd_rail) [incr index] power
 cell_port vss metal1 0.3 $geometry(vss_rail) [incr index] ground
 
-puts [format "tdc_line: %.2f x %.2f um, stage %.2f um wide, %d channel and %d N-row tracks" \
-    $line_width $mirror_y $width(tdc_stage) $channel_tracks $outer_tracks]
+puts [format "tdc_line: %.2f x %.2f um, stage %.2f um wide, %d channel, %d N-row and %d P-row tracks" \
+    $line_width $mirror_y $width(tdc_stage) $channel_tracks $outer_tracks $upper_tracks]
 # only the kit cells placed here are written
 foreach name [cellname list allcells] {
     if {[string match sg13g2_* $name] && $name ni {sg13g2_buf_2 sg13g2_inv_1 sg13g2_dlygate4sd1_1}} {
