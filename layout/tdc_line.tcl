@@ -352,7 +352,9 @@ proc links {} {
 # Metal3 tracks over the P row, near the jumpers that join the two halves, and every other
 # net over the N row, each counted from the row's inner edge outwards. Each fixed group is
 # {layer net lo hi ...} and keeps its track in every cell so that the tiles join by abutment.
-# Nets whose spans do not overlap share a track.
+# Nets whose spans do not overlap share a track. Over the P row each half puts its NAND's
+# output first and the feedback last, with the short arbiter output between them, so that the
+# two latch nodes keep apart and the halves stay mirror images.
 set upper_nets {na nb q qb}
 
 proc track_y {kind index} {
@@ -426,9 +428,14 @@ proc channel {width inner_fixed outer_fixed} {
             lappend free($kind($net)) [list $net {*}$span($net)]
         }
     }
-    foreach which {inner outer upper} {
+    foreach which {inner outer} {
         lassign [pack $free($which) $count($which)] assigned count($which)
         foreach {net index} $assigned { set tracks($net) $index }
+    }
+    foreach item $free(upper) {
+        set net [lindex $item 0]
+        set tracks($net) $::upper_track_of($net)
+        set count(upper) [expr {max($count(upper), $tracks($net) + 1)}]
     }
 
     foreach net [array names span] {
@@ -519,11 +526,14 @@ proc cell_port {name layer x y index use} {
 proc half_body {in out prefix switch_gate input feedback output m q tap} {
     global column_gap tap_wp tap_wn gate_l
     set x [expr {$column_gap / 2}]
+    array unset ::upper_track_of
+    array set ::upper_track_of [list $output 0 $q 1 $feedback 2]
     set ::centres {}
     set x [place_columns $x [buffer_columns first $in $out $prefix $switch_gate]]
     set ::starver_centre [lindex $::centres 1]
     set x [arbiter_output $x $output $q]
-    foreach net {na nb vss} { set x [jumper $x $net] }
+    # the vss jumper shields the two latch nodes from each other
+    foreach net {na vss nb} { set x [jumper $x $net] }
     set x [place_columns $x [buffer_columns second $in $out $prefix $switch_gate]]
     set x [arbiter_inputs $x $input $feedback $output $m]
     if {$tap} {
