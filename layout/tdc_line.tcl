@@ -476,10 +476,10 @@ proc plan {tracks} {
     # each row is at least as tall as the tracks over it
     set wn [expr {max($wn, 0.6 + ($::outer_tracks - 1) * $track_pitch)}]
     set wp [expr {max($wp, 0.6 + ($::upper_tracks - 1) * $track_pitch)}]
-    set geometry(upper_room) [expr {int(floor(($wp - 0.6) / $track_pitch)) + 1}]
+    set geometry(upper_room) [expr {int(floor(($wp - 0.6) / $track_pitch + 1e-6)) + 1}]
     set geometry(vss_rail) [expr {$rail_w / 2}]
     set geometry(n_top) [expr {$rail_w + 0.35 + $wn}]
-    set geometry(outer_room) [expr {int(floor(($wn - 0.6) / $track_pitch)) + 1}]
+    set geometry(outer_room) [expr {int(floor(($wn - 0.6) / $track_pitch + 1e-6)) + 1}]
     set geometry(channel_bottom) [expr {$geometry(n_top) + 0.4}]
     set channel_top [expr {$geometry(channel_bottom) + (max($tracks, 1) - 1) * $track_pitch}]
     set geometry(p_bottom) [expr {$channel_top + 0.4}]
