@@ -19,7 +19,6 @@ set gate_l 0.13
 # row
 set stages 32
 set strobe_buffers 4
-set stop_end_loads 0
 
 # size overrides, as "name value ..." in the environment
 if {[info exists env(TDC_LAYOUT_SIZES)]} {
@@ -41,7 +40,7 @@ units microns
 snap internal
 drc off
 
-# kit standard cell, read as it is in the kit's GDS
+# kit standard cells, read as they are in the kit's GDS
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load tdc_line
@@ -220,7 +219,7 @@ proc column {x pmos nmos gate {jog right}} {
 
 # Buffer columns. The first inverter and its starver go at the left of the half, the
 # starver and the second inverter at the right, so that the chain node from one half's
-# second inverter to the next half's first inverter crosses only the arbiter input. The
+# second inverter to the next half's first inverter crosses only the NAND pairs and the tap. The
 # inverters' PMOS take the switches' finger count, so that their strips line up.
 proc buffer_columns {which in out prefix switch_gate} {
     global inv_wp switch_w switch_nf inv_l starve_w starve_l starve_nf
@@ -287,8 +286,8 @@ proc arbiter_inputs {x input feedback output m} {
         [list [list $nand_wp $gate_l 1 0 $output vdd] [list $nand_wn $gate_l 1 1 $output ~$m] $feedback]]]
 }
 
-# Jumper: a Metal2 slot from a channel track across the P row to the cell's top edge, where
-# the upside-down half continues it. The vss jumper joins the two halves' vss rails.
+# Jumper: a Metal2 slot from a track over the P row to the cell's top edge, where the
+# upside-down half continues it. The vss jumper joins the two halves' vss rails.
 proc jumper {x net} {
     global geometry column_gap
     set centre [expr {$x + 0.1}]
@@ -302,7 +301,7 @@ proc jumper {x net} {
     return [expr {$centre + 0.1 + $column_gap}]
 }
 
-# Drop: a Metal2 slot from a channel track across the N row to the cell's outer edge, where
+# Drop: a Metal2 slot from a track over the N row to the cell's outer edge, where
 # a strobe delay can pick the net up. Every stop half has one, used or not.
 proc drop {x net} {
     global column_gap
@@ -521,8 +520,7 @@ proc cell_port {name layer x y index use} {
 }
 
 # Half order: first inverter and starver, arbiter output and jumpers, starver and second
-# inverter, arbiter inputs, tap. The start half leaves the tap's room empty, so that both
-# chain nodes are as long.
+# inverter, arbiter inputs, tap. The start half has the tap's wiring without the tap.
 proc half_body {in out prefix switch_gate input feedback output m q tap} {
     global column_gap tap_wp tap_wn gate_l
     set x [expr {$column_gap / 2}]
@@ -567,7 +565,7 @@ proc stop_body {} {
     return [half_body b_in b_out sb_ vdd b_out na nb m2 qb 1]
 }
 
-# row end: strobe buffers and the kit buffer on the start chain, end loads on the stop chain
+# row end: strobe buffers and the kit buffer on the start chain, nothing on the stop chain
 proc tail_start_body {} {
     global column_gap strobe_buffers tail geometry
     set x [expr {$column_gap / 2}]
@@ -586,14 +584,8 @@ proc tail_start_body {} {
 }
 
 proc tail_stop_body {} {
-    global column_gap stop_end_loads
-    set x [expr {$column_gap / 2}]
-    set in b_in
-    for {set i 1} {$i <= $stop_end_loads} {incr i} {
-        set x [buffer $x $in sl$i sl${i}_ vdd]
-        set in sl$i
-    }
-    return [jumper $x vss]
+    global column_gap
+    return [jumper [expr {$column_gap / 2}] vss]
 }
 
 # Every row cell gets the same channel, so rails and tracks line up. The channel height
@@ -685,7 +677,7 @@ identify xtail
 set line_width [expr {$x + $width(tdc_tail)}]
 
 # Stop-chain strobes: an inverter, a delay cell and a buffer from the kit above the stop half
-# of stages 16 and 32, on the shared vss rail, fed from the tap's drop. Their vdd comes down
+# of stages 16 and 32, on a vss rail joined to the stage's, fed from the tap's drop. Their vdd comes down
 # on Metal5 to the stage's centre rail over the next stage's first starver, where no
 # Metal2 crosses the rail.
 proc via1_narrow {x y} {
