@@ -51,8 +51,10 @@ into build/layout_alt, which is checked with
 
 ## Results
 
-The line is 646.9 um by 20.4 um (24.5 um over the stop-chain strobe cells), and a stage is
-17.9 um wide. DRC takes about 15 s, LVS 6 s and extraction 7 s.
+The line is 646.9 um by 20.4 um, 25.1 um over the stop-chain strobe cells (16,232 um2 in its
+bounding box), and a stage is 17.9 um wide. DRC takes 15 to 19 s, LVS 6 to 7 s and
+extraction 7 s. The transit bench takes 94 s of CPU at tt, 126 s at ss_hot, 127 s at ss_cold
+and 102 s at ff_cold.
 
 Extraction puts this wiring on each node of a measuring stage (Magic, capacitance only, to
 ground and to other nets together):
