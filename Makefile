@@ -7,7 +7,7 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean crossings lock3t
+.PHONY: all netlists rtl test signoff check clean crossings lock3t layout layout-alt layout-picture
 
 all: netlists rtl
 
@@ -30,6 +30,53 @@ build/sim/cells.inc: $(NETLISTS) spice/tdc_stage.spice spice/tdc_line.spice spic
 	@mkdir -p $(@D)
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $(NETLISTS) > $@
 	cat spice/tdc_stage.spice spice/tdc_line.spice spice/tdc_core.spice >> $@
+
+# tdc_line layout: Magic draws every cell into build/layout, where signoff reads the .mag files
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LINE_CELLS := buf_starved buf_fixed arbiter tap_inv
+LINE_NETLISTS := $(LINE_CELLS:%=build/cells/%.spice)
+
+layout: build/layout/tdc_line.mag build/layout/tdc_line.spice
+
+build/layout/tdc_line.mag: layout/tdc_line.tcl
+	rm -rf $(@D)/*.mag
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tdc_line.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@grep "^tdc_line:" $(@D)/magic.log
+	@test -s $@
+
+# Schematic of the drawn line: the leaf cells without their cparasitic wire loads, which LVS
+# refuses and extraction replaces, and the stage and line as they are.
+build/layout/tdc_line.spice: $(LINE_NETLISTS) spice/tdc_stage.spice spice/tdc_line.spice
+	@mkdir -p $(@D)
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d; /^XC[0-9]* .* cparasitic /d' \
+		$(LINE_NETLISTS) > $@
+	cat spice/tdc_stage.spice spice/tdc_line.spice >> $@
+
+# picture of both row ends for the documentation, from the GDS that Magic writes
+layout-picture: doc/tdc_line_layout.png
+
+doc/tdc_line_layout.png: build/layout/tdc_line.mag scripts/layout_picture.py
+	printf 'gds readonly true\nload tdc_line\ngds write tdc_line.gds\nquit -noprompt\n' > build/layout/write_gds.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) write_gds.tcl > write_gds.log 2>&1
+	klayout -zz -r scripts/layout_picture.py -rd gds=build/layout/tdc_line.gds -rd out=$@
+
+# Second size set, to show that the script follows the sizes: switches, inverter PMOS and
+# starvers in two fingers each. Its schematic is the first one with those finger counts.
+ALT_SIZES := switch_nf 2 starve_nf 2
+layout-alt: build/layout_alt/tdc_line.mag build/layout_alt/tdc_line.spice
+
+build/layout_alt/tdc_line.mag: layout/tdc_line.tcl
+	rm -rf $(@D)/*.mag
+	@mkdir -p $(@D)
+	cd $(@D) && TDC_LAYOUT_SIZES="$(ALT_SIZES)" magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/tdc_line.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep "^tdc_line:" $(@D)/magic.log
+
+build/layout_alt/tdc_line.spice: build/layout/tdc_line.spice
+	@mkdir -p $(@D)
+	sed -E '/^\.subckt buf_(starved|fixed) /,/^\.ends/ s/^(X(MP|MN|MS)[12] .* ng=)1 /\12 /' $< > $@
 
 # whole loop at tt started from the false-lock point near 3T, which must end locked at T
 # (40 to 80 CPU minutes, outside CI)
