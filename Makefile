@@ -95,7 +95,8 @@ lock3t: build/sim/cells.inc build/rtl/tdc_bench_top.vvp
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
+	signoff run signoff/tdc_line.toml
 	signoff run signoff/tdc.toml
 
 check: test signoff
@@ -103,7 +104,7 @@ check: test signoff
 # shortest benches at the corner crossings, outside CI
 CROSSINGS := ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := tdc_noise tdc_bias_lag
-crossings: all
+crossings: all layout
 	@mkdir -p build
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/tdc_crossings.toml $$bench --corner $$corner | grep -E '^row|^tdc_' ; \
