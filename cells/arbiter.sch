@@ -166,14 +166,14 @@ C {devices/lab_pin.sym} 940 440 0 0 {name=l46 lab=nb}
 C {devices/lab_pin.sym} 980 470 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 980 440 0 0 {name=l48 lab=vss}
 T {matched to MN3} 920 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C1 model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l49 lab=na}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l50 lab=vss}
-T {latch wire} -40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 660 0 0 {name=C2 model=cparasitic C=0.3f spiceprefix=X}
+T {latch wire, 5.5 fF in the drawn line less the devices' own fringe} -40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 320 660 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l51 lab=nb}
 C {devices/lab_pin.sym} 320 690 0 0 {name=l52 lab=vss}
-T {latch wire} 280 710 0 0 0.2 0.2 {}
+T {latch wire, 5.5 fF in the drawn line less the devices' own fringe} 280 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 660 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 640 630 0 0 {name=l53 lab=q}
 C {devices/lab_pin.sym} 640 690 0 0 {name=l54 lab=vss}
