@@ -1,6 +1,6 @@
 // Conversion driver for the transient benches, not for synthesis.
-// Once the loop locks it converts the zero interval, bisects the first code edge, reads
-// eight intervals and one beyond the line, idles and raises done. Every event is printed
+// Once the loop locks it idles, converts the zero interval, bisects the first code edge,
+// reads eight intervals and one beyond the line, and raises done. Every event is printed
 // as one line, so the run log can be read back by a script.
 
 `timescale 1ps / 1fs
@@ -20,24 +20,33 @@ module tdc_driver (
 );
 
     // All times in ps
-    localparam real LOCK_TIMEOUT   = 2_000_000.0;
+    // Pulse and spacing suit the resolving time of the present line, 32 t1 plus the strobe
+    // delay, which is about 11.5 ns at ss_hot. For a 7 ns resolving time use a PULSE_WIDTH of
+    // 8 ns, which paces conversions at about 12 ns, set by the valid synchroniser.
+    localparam real PULSE_WIDTH    = 12_500.0;
+    // Both lines must be low at every stage between conversions, and a stage sees the falling
+    // start edge up to 31 LSB (1.94 ns) after the falling stop edge.
+    localparam real LOW_TIME       = 3_000.0;
     // Edges are kept 370 ps off the 1 ns grid of clk edges, where the logic's outputs
     // change too. An edge that coincides with them was lost once in d_cosim.
-    localparam real LOCK_WAIT      = 20_370.0;
-    localparam real PULSE_WIDTH    = 12_000.0;
-    localparam real VALID_TO_START = 2_370.0;
-    localparam real START_SPACING  = 20_000.0;
-    localparam real VALID_TIMEOUT  = 40_000.0;
+    localparam real VALID_TO_START = 370.0;
+    localparam real LOCK_WAIT      = 4_370.0;
     localparam real IDLE_TIME      = 20_000.0;
+    localparam real LOCK_TIMEOUT   = 800_000.0;
+    localparam real VALID_TIMEOUT  = 40_000.0;
     localparam real POLL_STEP      = 100.0;
-    localparam real EDGE_LOW       = -128.0;
-    localparam real EDGE_HIGH      = 256.0;
+    // The first code edge is expected at 1 LSB within the 0.5 LSB offset budget, so the
+    // bracket starts at the zero interval and 2 LSB and widens by 2 LSB when it misses.
+    localparam real EDGE_HIGH      = 125.0;
+    localparam real EDGE_WIDEN     = 125.0;
+    localparam int  EDGE_WIDENINGS = 3;
     localparam real EDGE_WIDTH     = 2.0;
     localparam real BEYOND         = 2_300.0;
     localparam int  INTERVAL_COUNT = 8;
     localparam real EDGE_SLACK     = 300.0;
     localparam real INTERVAL_SLACK = 20.0;
-    localparam real FEEDBACK_WAIT  = 1_000.0;
+    localparam real FEEDBACK_WAIT  = 500.0;
+    localparam real READOUT_TIME   = 8_000.0;
     localparam int  TRIES          = 3;
 
     function automatic real interval(input int index);
@@ -106,7 +115,7 @@ module tdc_driver (
     endfunction
 
     // One conversion
-    real last_start = -1.0e9;
+    real last_fall = -1.0e9;
     bit  failed     = 1'b0;
 
     task automatic convert(input string kind, input real x, output int result,
@@ -124,7 +133,8 @@ module tdc_driver (
         failed = 1'b1;
     endtask
 
-    // Bring both nets low again after a lost edge, then let the lines clear.
+    // Bring both nets low again after a lost edge, then let the lines clear. The short pulse
+    // can make a conversion of its own, so its valid is let pass before the repeat.
     task automatic release_lines();
         if (start_fb !== 1'b0) begin
             start = 1'b1;
@@ -134,7 +144,8 @@ module tdc_driver (
             stop = 1'b1;
             #(POLL_STEP) stop = 1'b0;
         end
-        #(START_SPACING);
+        #(PULSE_WIDTH + READOUT_TIME);
+        last_fall = $realtime;
     endtask
 
     task automatic convert_once(input string kind, input real x, output int result,
@@ -143,8 +154,8 @@ module tdc_driver (
         int  count_before;
 
         t_start = valid_time + VALID_TO_START;
-        if (t_start < last_start + START_SPACING)
-            t_start = last_start + START_SPACING;
+        if (t_start < last_fall + LOW_TIME)
+            t_start = last_fall + LOW_TIME;
         if (t_start < $realtime)
             t_start = $realtime;
         if (x < 0.0)
@@ -163,8 +174,8 @@ module tdc_driver (
             #(PULSE_WIDTH + x) stop = 1'b0;
             #(-x) start = 1'b0;
         end
-        last_start = t_start;
         t_stop = t_start + x;
+        last_fall = (x > 0.0 ? t_stop : t_start) + PULSE_WIDTH;
 
         // The buffered edges come back a few tens of ps later.
         #(FEEDBACK_WAIT);
@@ -204,7 +215,7 @@ module tdc_driver (
     task automatic run_sequence();
         int  result;
         bit  beyond;
-        int  low_code, high_code;
+        int  low_code, high_code, widenings;
         real low, high, middle, deadline;
 
         wait (rst_n === 1'b1);
@@ -217,20 +228,41 @@ module tdc_driver (
         end
         #(lock_time + LOCK_WAIT - $realtime);
 
-        // Zero interval
-        convert("zero", 0.0, result, beyond);
-        if (failed)
-            return;
+        // Idle, locked and before any conversion, for the idle power
+        $display("tdc_event idle from_ns=%.4f to_ns=%.4f", now_ns(),
+                 ($realtime + IDLE_TIME) / 1000.0);
+        #(IDLE_TIME);
 
-        // First code edge
-        low  = EDGE_LOW;
-        high = EDGE_HIGH;
-        convert("bisect", low, low_code, beyond);
+        // Zero interval, the low end of the bracket
+        convert("zero", 0.0, low_code, beyond);
         if (failed)
             return;
+        low = 0.0;
+
+        // Bracket of the first code edge
+        high = EDGE_HIGH;
         convert("bisect", high, high_code, beyond);
         if (failed)
             return;
+        widenings = 0;
+        while (widenings < EDGE_WIDENINGS && (low_code != 0 || high_code < 1)) begin
+            if (low_code != 0) begin
+                high = low;
+                high_code = low_code;
+                low = low - EDGE_WIDEN;
+                convert("bisect", low, low_code, beyond);
+            end else begin
+                low = high;
+                low_code = high_code;
+                high = high + EDGE_WIDEN;
+                convert("bisect", high, high_code, beyond);
+            end
+            if (failed)
+                return;
+            widenings++;
+        end
+
+        // Bisection
         if (low_code != 0 || high_code < 1) begin
             $display("tdc_error edge_outside low_ps=%.3f low_code=%0d high_ps=%.3f high_code=%0d",
                      low, low_code, high, high_code);
@@ -262,11 +294,6 @@ module tdc_driver (
             return;
         if (!beyond)
             $display("tdc_error no_overflow x_ps=%.3f code=%0d", BEYOND, result);
-
-        // Idle
-        $display("tdc_event idle from_ns=%.4f to_ns=%.4f", now_ns(),
-                 ($realtime + IDLE_TIME) / 1000.0);
-        #(IDLE_TIME);
     endtask
 
     initial begin

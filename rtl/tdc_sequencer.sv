@@ -20,14 +20,22 @@ module tdc_sequencer (
 );
 
     localparam int PRESET_CYCLES     = 16;
-    localparam int SETTLE_DECISIONS  = 3;
     localparam int LOCK_REVERSALS    = 4;
     localparam int ACQUIRE_TIMEOUT   = 60;
-    localparam int TRACK_TIMEOUT     = 32;
-    localparam int LOCKED_TIMEOUT    = 16;
+
+    // Limits from the loop delay
+    // LOOP_DELAY is the number of decisions from a pump step to the first decision that sees
+    // it (line transit plus bias lag), rounded up from the slowest corner. A gear change is
+    // blanked for that long. TRACK can start 8 LOOP_DELAY gear-1 steps past lock and needs
+    // about 9 LOOP_DELAY decisions to come back, and a locked loop reverses at least every
+    // 2 LOOP_DELAY + 1 decisions, so both limits carry close to twice that.
+    localparam int LOOP_DELAY        = 4;
+    localparam int SETTLE_DECISIONS  = LOOP_DELAY;
+    localparam int TRACK_TIMEOUT     = 16 * LOOP_DELAY;
+    localparam int LOCKED_TIMEOUT    = 4 * LOOP_DELAY + 4;
 
     localparam int PRESET_BITS   = $clog2(PRESET_CYCLES);
-    localparam int IDLE_BITS     = $clog2(ACQUIRE_TIMEOUT);
+    localparam int IDLE_BITS     = $clog2(ACQUIRE_TIMEOUT > TRACK_TIMEOUT ? ACQUIRE_TIMEOUT : TRACK_TIMEOUT);
     localparam int SETTLE_BITS   = $clog2(SETTLE_DECISIONS + 1);
     localparam int REVERSAL_BITS = $clog2(LOCK_REVERSALS);
 

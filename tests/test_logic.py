@@ -100,6 +100,38 @@ def ideal_code(x_ps):
     return min(31, math.ceil(x_ps / LSB_PS) - 1)
 
 
+def driver_parameter(name):
+    """A localparam of the conversion driver, in the driver's own units."""
+    text = (ROOT / "benches" / "tdc_driver.sv").read_text()
+    match = re.search(rf"localparam\s+(?:real|int)\s+{name}\s*=\s*([\d_.]+)\s*;", text)
+    assert match, f"no localparam {name} in tdc_driver.sv"
+    return float(match[1].replace("_", ""))
+
+
+def bisection_plan(codes_of):
+    """The bracket and bisection points the driver must visit for a line given as x -> code."""
+    high_ps, widen_ps = driver_parameter("EDGE_HIGH"), driver_parameter("EDGE_WIDEN")
+    width_ps, widenings = driver_parameter("EDGE_WIDTH"), int(driver_parameter("EDGE_WIDENINGS"))
+    low, high = 0.0, high_ps
+    visited = [high]
+    for _ in range(widenings):
+        if codes_of(low) != 0:
+            low, high = low - widen_ps, low
+            visited.append(low)
+        elif codes_of(high) < 1:
+            low, high = high, high + widen_ps
+            visited.append(high)
+        else:
+            break
+    if codes_of(low) != 0 or codes_of(high) < 1:
+        return visited, None
+    while high - low > width_ps:
+        middle = (low + high) / 2.0
+        visited.append(middle)
+        low, high = (low, middle) if codes_of(middle) >= 1 else (middle, high)
+    return visited, (low, high)
+
+
 def check_sequence(driver, code_tolerance, edge_tolerance_ps):
     """The driver's records of a complete run, checked against the conversion plan."""
     errors = [record for record in driver if record[0] == "error"]
@@ -112,47 +144,62 @@ def check_sequence(driver, code_tolerance, edge_tolerance_ps):
 
     conversions = [record for record in driver if record[0] == "conv"]
     kinds = [record[1] for record in conversions]
-    assert kinds == ["zero"] + ["bisect"] * 10 + ["interval"] * 8 + ["beyond"], kinds
+    bisections = kinds.count("bisect")
+    assert kinds == ["zero"] + ["bisect"] * bisections + ["interval"] * 8 + ["beyond"], kinds
     x_ps = [float(record[2]) for record in conversions]
     codes = [int(record[3]) for record in conversions]
     overflows = [int(record[4]) for record in conversions]
     starts = [float(record[5]) for record in conversions]
     valids = [float(record[6]) for record in conversions]
 
-    # Pacing
-    assert starts[0] >= locked_ns + 20.0 - 1e-4
-    for index in range(1, len(conversions)):
-        assert starts[index] >= starts[index - 1] + 10.0 - 1e-4, index
-        assert starts[index] + min(x_ps[index], 0.0) / 1000.0 >= valids[index - 1] + 2.0 - 1e-4
-        assert valids[index] > starts[index]
-
-    # Bisection
-    assert x_ps[0] == 0.0 and codes[0] == 0
-    low, high = x_ps[1], x_ps[2]
-    assert (low, high) == (-128.0, 256.0) and codes[1] == 0 and codes[2] >= 1
-    for x, code in zip(x_ps[3:11], codes[3:11]):
-        assert x == pytest.approx((low + high) / 2.0, abs=1e-3)
-        low, high = (low, x) if code >= 1 else (x, high)
-    assert high - low <= 2.0
-    edges = [record for record in driver if record[0] == "edge"]
-    assert len(edges) == 1
-    assert float(edges[0][1]) == pytest.approx(low, abs=1e-3)
-    assert float(edges[0][2]) == pytest.approx(high, abs=1e-3)
-    assert abs(float(edges[0][3]) - LSB_PS) <= edge_tolerance_ps
-
-    # Intervals and the one beyond the line
-    assert x_ps[11:19] == INTERVALS_PS
-    for x, code, overflow in zip(x_ps[11:19], codes[11:19], overflows[11:19]):
-        assert abs(code - ideal_code(x)) <= code_tolerance, (x, code)
-        assert overflow == 0
-    assert x_ps[19] == BEYOND_PS and codes[19] == 31 and overflows[19] == 1
-
-    # Idle and done
+    # Idle window, locked and ahead of the conversions
     idle = [record for record in driver if record[0] == "idle"]
     assert len(idle) == 1
     idle_from, idle_to = float(idle[0][1]), float(idle[0][2])
-    assert idle_from >= valids[-1] and idle_to - idle_from == pytest.approx(20.0, abs=1e-4)
-    assert float(events[-1][2]) == pytest.approx(idle_to, abs=1e-4)
+    assert idle_from == pytest.approx(locked_ns + driver_parameter("LOCK_WAIT") / 1000.0, abs=1e-4)
+    assert idle_to - idle_from == pytest.approx(driver_parameter("IDLE_TIME") / 1000.0, abs=1e-4)
+    assert starts[0] >= idle_to - 1e-4
+
+    # Pacing: every line low for LOW_TIME between conversions, and the code read first
+    width_ns = driver_parameter("PULSE_WIDTH") / 1000.0
+    low_ns = driver_parameter("LOW_TIME") / 1000.0
+    for index in range(1, len(conversions)):
+        first_rise = starts[index] + min(x_ps[index], 0.0) / 1000.0
+        last_fall = starts[index - 1] + max(x_ps[index - 1], 0.0) / 1000.0 + width_ns
+        assert first_rise >= last_fall + low_ns - 1e-4, index
+        assert first_rise >= valids[index - 1] + driver_parameter("VALID_TO_START") / 1000.0 - 1e-4
+        assert valids[index] > starts[index]
+
+    # Bracket and bisection
+    assert x_ps[0] == 0.0
+    read = list(zip(x_ps[: 1 + bisections], codes[: 1 + bisections]))
+
+    def code_at(x):
+        found = [code for value, code in read if abs(value - x) < 1e-3]
+        assert found, f"no conversion at {x} ps"
+        return found[0]
+
+    visited, bracket = bisection_plan(code_at)
+    assert x_ps[1: 1 + bisections] == pytest.approx(visited, abs=1e-3)
+    assert bracket is not None
+    assert bracket[1] - bracket[0] <= driver_parameter("EDGE_WIDTH")
+    edges = [record for record in driver if record[0] == "edge"]
+    assert len(edges) == 1
+    assert float(edges[0][1]) == pytest.approx(bracket[0], abs=1e-3)
+    assert float(edges[0][2]) == pytest.approx(bracket[1], abs=1e-3)
+    assert abs(float(edges[0][3]) - LSB_PS) <= edge_tolerance_ps
+
+    # Intervals and the one beyond the line
+    first = 1 + bisections
+    assert x_ps[first: first + 8] == INTERVALS_PS
+    for x, code, overflow in zip(x_ps[first: first + 8], codes[first: first + 8], overflows[first: first + 8]):
+        assert abs(code - ideal_code(x)) <= code_tolerance, (x, code)
+        assert overflow == 0
+    assert x_ps[-1] == BEYOND_PS and codes[-1] == 31 and overflows[-1] == 1
+
+    # done after the last code
+    assert float(events[-1][2]) >= valids[-1]
+    assert float(events[-1][2]) >= starts[-1] + BEYOND_PS / 1000.0 + width_ns
     return conversions
 
 
@@ -205,13 +252,13 @@ def test_driver_sequence(top_vvp):
                     for line in lines if line.startswith("line ")]
     assert len(line_records) == len(conversions)
     for record, conversion in zip(line_records, conversions):
-        assert float(record[1]) == pytest.approx(float(conversion[2]), abs=1e-3)
+        assert float(record[1]) == pytest.approx(float(conversion[2]), abs=2e-3)
         assert float(record[2]) == pytest.approx(float(conversion[5]), abs=1e-4)
 
 
 def test_driver_repeats_a_conversion_with_a_lost_edge(top_vvp):
     _, driver = parse_bench(run_vvp(top_vvp, "+lose_fall=3"))
-    assert [record[1:] for record in driver if record[0] == "retry"] == [("bisect", "-128.000", "1")]
+    assert [record[1:] for record in driver if record[0] == "retry"] == [("bisect", "125.000", "1")]
     assert not [record for record in driver if record[0] == "error"]
     kinds = [record[1] for record in driver if record[0] == "conv"]
     assert kinds.count("interval") == 8 and kinds.count("beyond") == 1
@@ -222,15 +269,36 @@ def test_driver_without_lock(top_vvp):
     assert [record[1] for record in driver if record[0] == "error"] == ["no_lock"]
     assert not [record for record in driver if record[0] == "conv"]
     done = [record for record in driver if record[:2] == ("event", "done")]
-    assert len(done) == 1 and float(done[0][2]) == pytest.approx(20.321 + 2000.0, abs=1e-3)
+    timeout_ns = driver_parameter("LOCK_TIMEOUT") / 1000.0
+    assert len(done) == 1 and float(done[0][2]) == pytest.approx(20.321 + timeout_ns, abs=1e-3)
+
+
+def offset_line(offset_ps):
+    """Code of the Icarus bench's ideal line with its first edge moved by offset_ps."""
+    return lambda x: 0 if x - offset_ps <= LSB_PS else min(31, math.ceil((x - offset_ps) / LSB_PS) - 1)
+
+
+@pytest.mark.parametrize("offset_ps", [-100, 150, 300])
+def test_driver_widens_the_bracket(top_vvp, offset_ps):
+    _, driver = parse_bench(run_vvp(top_vvp, f"+offset_ps={offset_ps}"))
+    conversions = [record for record in driver if record[0] == "conv"]
+    bisect = [float(record[2]) for record in conversions if record[1] == "bisect"]
+    visited, bracket = bisection_plan(offset_line(offset_ps))
+    assert bracket is not None and bisect == pytest.approx(visited, abs=1e-3)
+    assert len(bisect) > 7
+    edge = [record for record in driver if record[0] == "edge"]
+    assert len(edge) == 1 and abs(float(edge[0][3]) - (LSB_PS + offset_ps)) <= 2.0
+    errors = [record[1] for record in driver if record[0] == "error"]
+    assert errors == ([] if offset_ps < 300 else ["no_overflow"])
 
 
 def test_driver_edge_outside(top_vvp):
-    _, driver = parse_bench(run_vvp(top_vvp, "+offset_ps=300"))
+    _, driver = parse_bench(run_vvp(top_vvp, "+offset_ps=600"))
     errors = [record[1] for record in driver if record[0] == "error"]
     assert errors == ["edge_outside", "no_overflow"]
     kinds = [record[1] for record in driver if record[0] == "conv"]
-    assert kinds == ["zero", "bisect", "bisect"] + ["interval"] * 8 + ["beyond"]
+    widenings = int(driver_parameter("EDGE_WIDENINGS"))
+    assert kinds == ["zero"] + ["bisect"] * (1 + widenings) + ["interval"] * 8 + ["beyond"]
 
 
 @pytest.fixture(scope="module")
@@ -264,11 +332,6 @@ def smoke(tmp_path_factory):
     return (result.stdout + "\n" + result.stderr).splitlines()
 
 
-# Listed miss: d_cosim cannot step back when ngspice rejects a time step, and since the
-# driver reads its own edges back it reports "XSPICE time is behind vtime" and "time
-# reversal" in this run. The driver checks every edge it placed and repeats a conversion
-# whose edges went astray, which test_smoke_ngspice holds to 0.1 ps.
-@pytest.mark.xfail(reason="d_cosim reports time reversal when ngspice rejects a step", strict=False)
 def test_smoke_ngspice_messages(smoke):
     trouble = [line for line in smoke
                if re.search(r"error|warning|instance: alogic|too small|failed", line, re.I)]
@@ -278,8 +341,7 @@ def test_smoke_ngspice_messages(smoke):
 def test_smoke_ngspice(smoke):
     """tdc_logic.inc in ngspice: lock, every conversion, edges placed to 0.1 ps, early stop."""
     lines = smoke
-    trouble = [line for line in lines if re.search(r"error|warning|too small|failed", line, re.I)
-               and not re.search(r"time reversal .* in Icarus Shim VPI", line)]
+    trouble = [line for line in lines if re.search(r"error|warning|too small|failed", line, re.I)]
     assert not trouble, "\n".join(trouble[:20])
     assert any("condition met: stop" in line and "v(done) > 0.6" in line for line in lines)
 

@@ -67,7 +67,7 @@ rusage time
 
 * Edge placement at the bridge outputs
 let index = 1
-while index <= 20
+while index <= 17
   unlet start_time stop_time x_ps start_ns
   meas tran start_time when v(logic_start_dac)=0.6 rise=$&index
   meas tran stop_time when v(logic_stop_dac)=0.6 rise=$&index

@@ -5,6 +5,8 @@
 module tb_bench_top;
 
     localparam real LSB = 62.5;
+    real PULSE_WIDTH;
+    initial PULSE_WIDTH = top.driver.PULSE_WIDTH;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -78,15 +80,15 @@ module tb_bench_top;
         stop_fall = $realtime;
         // a short pulse is the driver bringing a stuck net low, not a conversion
         if (stop_fall - stop_rise > 1000.0)
-            verify(stop_fall - stop_rise > 11999.999 && stop_fall - stop_rise < 12000.001,
-               "stop stays high 12 ns");
+            verify(stop_fall - stop_rise > PULSE_WIDTH - 0.001 && stop_fall - stop_rise < PULSE_WIDTH + 0.001,
+                   $sformatf("stop stays high %.3f ns", PULSE_WIDTH / 1000.0));
     end
 
     always @(negedge start) if ($realtime > 0.0) begin
         start_fall = $realtime;
         if (start_fall - start_rise > 1000.0)
-            verify(start_fall - start_rise > 11999.999 && start_fall - start_rise < 12000.001,
-               "start stays high 12 ns");
+            verify(start_fall - start_rise > PULSE_WIDTH - 0.001 && start_fall - start_rise < PULSE_WIDTH + 0.001,
+                   $sformatf("start stays high %.3f ns", PULSE_WIDTH / 1000.0));
     end
 
     always @(posedge start) begin

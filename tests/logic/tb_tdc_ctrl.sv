@@ -257,15 +257,69 @@ module tb_tdc_ctrl;
                {"no code delivered in ", where});
     endtask
 
+    // Sequencer limits
+    int settle_decisions, track_timeout, locked_timeout, acquire_timeout, loop_delay;
+
     // Lock from release
-    // Reversals: 9 (gear 8), 14 (TRACK) and 19, 20, 22, 23 (LOCKED). Decisions 10 to 12 and
-    // 15 to 17 are ignored, and each ignored window holds one change of dir.
-    localparam string ACQUISITION = "00000000101001011101101";
+    // Reversals: 9 (gear 8), track_entry() (TRACK) and the four after it (LOCKED at
+    // lock_decision()). Each window of ignored decisions after a gear change holds changes of
+    // dir that would be reversals if they counted.
+    function automatic string acquisition();
+        return {repeat_pattern("0", 8), "1", "01", repeat_pattern("0", settle_decisions - 2), "0", "1",
+                "0", repeat_pattern("1", settle_decisions - 1), "1", "01101"};
+    endfunction
+
+    function automatic int track_entry();
+        return 9 + settle_decisions + 2;
+    endfunction
+
+    function automatic int lock_decision();
+        return track_entry() + settle_decisions + 6;
+    endfunction
+
+    function automatic string nth(input int number);
+        if (number % 100 >= 11 && number % 100 <= 13)
+            return $sformatf("%0dth", number);
+        case (number % 10)
+            1: return $sformatf("%0dst", number);
+            2: return $sformatf("%0dnd", number);
+            3: return $sformatf("%0drd", number);
+            default: return $sformatf("%0dth", number);
+        endcase
+    endfunction
 
     task automatic acquire_lock();
         wait (preset === 1'b0);
-        decisions(ACQUISITION);
+        decisions(acquisition());
         settle();
+    endtask
+
+    // Bang-bang plant with the loop delay
+    // The plant runs with delays up to twice the sequencer's LOOP_DELAY and must lock from
+    // every start, which shows the margin in the limits. d counts gear-1 steps from lock. A pump step made at one decision is first seen
+    // delay decisions later, the gear is the one the sequencer drives at the decision, and
+    // PRESET puts d back at its start.
+    real PLANT_STARTS[8] = '{-1500.5, -700.25, -200.75, -711.0, -722.5, -733.75, -745.0, -756.25};
+    localparam int  PLANT_DECISIONS = 300;
+
+    task automatic run_plant(input real start_steps, input int delay, input int count);
+        real d;
+        real history[$];
+        bit  value;
+
+        d = start_steps;
+        history.delete();
+        history.push_back(d);
+        tick_times.delete();
+        for (int number = 0; number < count; number++) begin
+            value = history[number - delay + 1 < 0 ? 0 : number - delay + 1] > 0.0;
+            decide(value);
+            if (preset)
+                d = start_steps;
+            else if (cp_en)
+                d += (value ? -1.0 : 1.0) * (gear64 ? 64.0 : gear8 ? 8.0 : 1.0);
+            history.push_back(d);
+        end
     endtask
 
     task automatic wait_release();
@@ -282,6 +336,11 @@ module tb_tdc_ctrl;
         if ($value$plusargs("seed=%d", seed)) ;
         phase  = phase_ps;
         jitter = jitter_ps;
+        settle_decisions = dut.sequencer.SETTLE_DECISIONS;
+        track_timeout    = dut.sequencer.TRACK_TIMEOUT;
+        locked_timeout   = dut.sequencer.LOCKED_TIMEOUT;
+        acquire_timeout  = dut.sequencer.ACQUIRE_TIMEOUT;
+        loop_delay       = dut.sequencer.LOOP_DELAY;
 
         begin_case("reset");
         rst_n = 1'b0;
@@ -294,11 +353,11 @@ module tb_tdc_ctrl;
         verify(cp_en && gear64 && !locked, "ACQUIRE in gear 64 after release");
 
         begin_case("normal_acquisition");
-        decisions(ACQUISITION);
+        decisions(acquisition());
         settle();
         expect_response(gear8_rise, tick_time(9), "gear 8 at the first reversal");
-        expect_response(gear1_rise, tick_time(14), "gear 1 at the second reversal");
-        expect_response(locked_rise, tick_time(23), "locked at the fourth reversal in gear 1");
+        expect_response(gear1_rise, tick_time(track_entry()), "gear 1 at the second reversal");
+        expect_response(locked_rise, tick_time(lock_decision()), "locked at the fourth reversal in gear 1");
         verify(locked && gear1 && locked_rises == 1 && restarts == 0,
                "locked once, no restart");
 
@@ -352,14 +411,15 @@ module tb_tdc_ctrl;
         #(2_000_000.0);
         verify(locked && gear1 && locked_falls == 0, "a stopped tick changes nothing");
         convert_and_check(32'h0000_0fff, 1200.0);
-        decisions(repeat_pattern("1", 5));
+        decisions(repeat_pattern("1", locked_timeout - 11));
         settle();
-        verify(locked, "15 decisions without a reversal keep lock");
+        verify(locked, $sformatf("%0d decisions without a reversal keep lock", locked_timeout - 1));
 
         begin_case("loss_of_lock");
         decisions("1");
         settle();
-        expect_response(locked_fall, tick_time(1), "locked falls at the 16th decision without a reversal");
+        expect_response(locked_fall, tick_time(1),
+                        {"locked falls at the ", nth(locked_timeout), " decision without a reversal"});
         expect_response(preset_rise, tick_time(1), "PRESET at loss of lock");
         #(2 * PERIOD);
         verify(code == 0 && !overflow, "code cleared at loss of lock");
@@ -368,14 +428,15 @@ module tb_tdc_ctrl;
         begin_case("restart_and_relock");
         wait_release();
         verify(gear64 && cp_en, "ACQUIRE after the restart");
-        decisions(ACQUISITION);
+        decisions(acquisition());
         settle();
-        expect_response(locked_rise, tick_time(23), "locked again after the restart");
+        expect_response(locked_rise, tick_time(lock_decision()), "locked again after the restart");
 
         begin_case("loss_of_lock_streaming");
-        decisions({"0", repeat_pattern("0", 16)});
+        decisions({"0", repeat_pattern("0", locked_timeout)});
         settle();
-        expect_response(locked_fall, tick_time(17), "locked falls at the 16th decision without a reversal");
+        expect_response(locked_fall, tick_time(locked_timeout + 1),
+                        {"locked falls at the ", nth(locked_timeout), " decision without a reversal"});
 
         begin_case("acquire_timeout");
         wait_release();
@@ -399,34 +460,40 @@ module tb_tdc_ctrl;
 
         begin_case("false_decision_acquire");
         wait_release();
-        decisions({"0000", "1", "000", "1", repeat_pattern("1", 31)});
+        decisions({"0000", "1", repeat_pattern("0", settle_decisions), "1",
+                   repeat_pattern("1", track_timeout - 1)});
         settle();
-        expect_response(gear1_rise, tick_time(9), "a false decision in gear 8 enters TRACK");
-        verify(gear1 && cp_en && !locked, "31 decisions without a reversal keep TRACK");
+        expect_response(gear1_rise, tick_time(6 + settle_decisions), "a false decision in gear 8 enters TRACK");
+        verify(gear1 && cp_en && !locked,
+               $sformatf("%0d decisions without a reversal keep TRACK", track_timeout - 1));
         decisions("1");
         settle();
-        expect_response(preset_rise, tick_time(1), "PRESET at the 32nd decision without a reversal in TRACK");
+        expect_response(preset_rise, tick_time(1),
+                        {"PRESET at the ", nth(track_timeout), " decision without a reversal in TRACK"});
         verify(locked_rises == 2, "no lock after the false decision");
 
         begin_case("false_decision_track");
         wait_release();
-        decisions({"0000", "1", "000", "1", "111", "1111", "0", "1", repeat_pattern("1", 32)});
+        decisions({"0000", "1", repeat_pattern("0", settle_decisions), "1",
+                   repeat_pattern("1", settle_decisions), "1111", "0", "1", repeat_pattern("1", track_timeout)});
         settle();
-        expect_response(preset_rise, tick_time(50), "PRESET at the 32nd decision after the false one");
+        expect_response(preset_rise, tick_time(12 + 2 * settle_decisions + track_timeout),
+                        {"PRESET at the ", nth(track_timeout), " decision after the false one"});
         verify(locked_rises == 2, "two reversals do not lock");
 
         begin_case("stopped_tick_track");
         wait_release();
-        decisions({"0000", "1", "000", "1", repeat_pattern("1", 10)});
+        decisions({"0000", "1", repeat_pattern("0", settle_decisions), "1", repeat_pattern("1", 10)});
         #(2_000_000.0);
         verify(gear1 && !locked && cp_en, "a stopped tick in TRACK changes nothing");
-        decisions(repeat_pattern("1", 22));
+        decisions(repeat_pattern("1", track_timeout - 10));
         settle();
-        expect_response(preset_rise, tick_time(22), "PRESET at the 32nd decision across the stop");
+        expect_response(preset_rise, tick_time(track_timeout - 10),
+                        {"PRESET at the ", nth(track_timeout), " decision across the stop"});
 
         begin_case("reset_while_locked");
         wait_release();
-        decisions(ACQUISITION);
+        decisions(acquisition());
         settle();
         verify(locked, "locked count_before the reset");
         #(edge_at_or_after($realtime) + 777.0 - $realtime) rst_n = 1'b0;
@@ -436,6 +503,29 @@ module tb_tdc_ctrl;
         #(5 * PERIOD + 345.0) rst_n = 1'b1;
         wait_release();
         verify(cp_en && gear64, "ACQUIRE after the reset");
+
+        begin_case("plant_with_loop_delay");
+        for (int delay = 1; delay <= 2 * loop_delay; delay++) begin
+            foreach (PLANT_STARTS[index]) begin
+                int rises_before, falls_before, restarts_before;
+
+                #(edge_at_or_after($realtime) + 777.0 - $realtime) rst_n = 1'b0;
+                #(5 * PERIOD + 345.0) rst_n = 1'b1;
+                wait_release();
+                rises_before    = locked_rises;
+                falls_before    = locked_falls;
+                restarts_before = restarts;
+                run_plant(PLANT_STARTS[index], delay, PLANT_DECISIONS);
+                settle();
+                verify(locked && locked_rises == rises_before + 1 && locked_falls == falls_before
+                       && restarts == restarts_before,
+                       $sformatf("plant with delay %0d from %.1f steps locks once and holds", delay,
+                                 PLANT_STARTS[index]));
+                verify(locked_rise < tick_time(PLANT_DECISIONS - 100),
+                       $sformatf("plant with delay %0d from %.1f steps locks within %0d decisions",
+                                 delay, PLANT_STARTS[index], PLANT_DECISIONS - 100));
+            end
+        end
 
         #(10 * PERIOD);
         $display("RESULT bench=tb_tdc_ctrl phase_ps=%0d jitter_ps=%0d checks=%0d failures=%0d",
