@@ -163,25 +163,105 @@ def launch_skew(decisions, period=PERIOD):
     return float(np.mean(skew))
 
 
-def capture_margins(strobe, settled, window=PERIOD, late=PERIOD / 4):
-    """t(strobe) - t(arbiter settled) for every strobe edge.
+def replica_capture_margins(decisions, strobe, stop_first, late=PERIOD / 4):
+    """t(strobe) - t(stop-first output rises) for every decision that the strobe reads as stop first.
 
-    settled holds the rising edges of both arbiter outputs. The latest one
-    from a window before the strobe to a quarter period after it counts, so
-    an arbiter that settles after the strobe gives a negative margin. Later
-    edges are the latch turning over as its inputs fall, which is no
-    decision. A strobe with no arbiter edge near it gives nan.
+    The phase detector captures the end arbiter's stop-first output, whose
+    reset level reads start first. A decision is read as stop first when
+    that output rises after the stop edge reaches the end and before a
+    quarter period past the strobe, so a late decision gives a negative
+    margin. The rise as the latch turns over when the start pulse ends
+    (2T after the start edge) and the start-first output are no decision
+    that the strobe reads. A decision with no strobe edge within T of its
+    start end edge gives nan. Returns the margins, nan where the decision
+    read start first.
     """
-    strobe = np.asarray(strobe, dtype=float)
-    settled = np.sort(np.asarray(settled, dtype=float))
-    margins = np.full(strobe.shape, np.nan)
-    if settled.size == 0:
-        return margins
-    index = np.searchsorted(settled, strobe + late, side="right") - 1
-    latest = settled[np.maximum(index, 0)]
-    inside = (index >= 0) & (latest > strobe - window)
-    margins[inside] = strobe[inside] - latest[inside]
-    return margins
+    strobe = np.sort(np.asarray(strobe, dtype=float))
+    stop_first = np.sort(np.asarray(stop_first, dtype=float))
+    start_end = decisions.start + decisions.start_delay
+    stop_end = decisions.stop + decisions.stop_delay
+    read = first_in_window(strobe, start_end, start_end + PERIOD)
+    rise = first_in_window(stop_first, stop_end, read + late)
+    return read - rise
+
+
+def measurement_capture_margins(strobe, stage_rises, launches, intervals, edge, lsb=LSB,
+                                late=PERIOD / 4, tie=0.25):
+    """Margin of each conversion's strobe over the last stage that resolves before it.
+
+    stage_rises holds the rising edges of q[k] for every stage k, launches
+    the measured start edges and intervals the measured intervals. The
+    strobe of a conversion is the first one after its launch and before
+    the next launch. A stage that rises after the strobe but within a
+    quarter period of it is a late decision and gives a negative margin,
+    unless its race was a tie, within tie LSB of its code edge
+    (edge + k LSB), where the strobe may read either side.
+    Returns (margins, ties), margins nan for a conversion with no stage
+    read 1 before its strobe.
+    """
+    launches = np.asarray(launches, dtype=float)
+    intervals = np.asarray(intervals, dtype=float)
+    following = np.append(launches[1:], np.inf)
+    strobes = first_in_window(np.sort(np.asarray(strobe, dtype=float)), launches, following)
+    margins = np.full(launches.shape, np.nan)
+    ties = 0
+    for index, (launch, read) in enumerate(zip(launches, strobes)):
+        if not np.isfinite(read):
+            continue
+        before, late_rises = [], []
+        for stage, rises in enumerate(stage_rises):
+            rise = first_in_window(np.sort(np.asarray(rises, dtype=float)), launch, read + late)
+            if not np.isfinite(rise):
+                continue
+            if rise <= read:
+                before.append(rise)
+            elif abs(intervals[index] - edge - stage * lsb) < tie * lsb:
+                ties += 1
+            else:
+                late_rises.append(rise)
+        candidates = [read - rise for rise in late_rises]
+        if before:
+            candidates.append(read - max(before))
+        if candidates:
+            margins[index] = min(candidates)
+    return margins, ties
+
+
+# Loop delay
+
+def loop_delays(difference, period=PERIOD, reversals=2):
+    """Decisions from each of the first reversals to the first decision that sees its pump.
+
+    difference holds 32(t1 - t2) of consecutive decisions. At a reversal
+    (the first decision on the other side of T) the pump changes
+    direction, and the loop delay L is the number of decisions until d
+    first moves the new way. Only the first reversals count, where the
+    gear steps stand well above the decision-to-decision scatter. A
+    reversal must follow at least two decisions that moved toward T.
+    Returns a list of (index of the reversal, L).
+    """
+    difference = np.asarray(difference, dtype=float)
+    if difference.ndim != 1 or not np.isfinite(difference).all():
+        raise MeasureError("32(t1 - t2) must be a complete 1-D series")
+    side = np.sign(difference - period)
+    step = np.diff(difference, prepend=np.nan)
+    found = []
+    index = 3
+    while index < difference.size and len(found) < reversals:
+        toward = -side[index - 1]
+        approached = side[index] == -side[index - 1] != 0 and np.all(np.sign(step[index - 2: index]) == toward)
+        if not approached:
+            index += 1
+            continue
+        later = np.flatnonzero(np.sign(step[index + 1:]) == -toward)
+        if later.size == 0:
+            break
+        delay = int(later[0]) + 1
+        found.append((index, delay))
+        index += delay + 1
+    if not found:
+        raise MeasureError("no reversal with a clear approach, so no loop delay")
+    return found
 
 
 # Intervals
@@ -222,6 +302,21 @@ def interval_figures(readings, edge, lsb=LSB, limit=1.0):
     if errors.size == 0:
         raise MeasureError("no interval readings")
     return float(np.max(errors)), int(np.sum(errors <= limit))
+
+
+def measured_intervals(start_rises, stop_rises, starts, requested, reach=1e-9):
+    """Interval of each conversion from the start and stop pin crossings.
+
+    starts and requested are the driver's start times and intervals. The
+    start edge is the first start pin rise in [start, start + reach] and
+    the stop edge the first stop pin rise in [start + x, start + x + reach],
+    so a missing edge gives nan for its own conversion only.
+    """
+    starts = np.asarray(starts, dtype=float)
+    stop_times = starts + np.asarray(requested, dtype=float)
+    start_edges = first_in_window(np.sort(np.asarray(start_rises, dtype=float)), starts, starts + reach)
+    stop_edges = first_in_window(np.sort(np.asarray(stop_rises, dtype=float)), stop_times, stop_times + reach)
+    return start_edges, stop_edges - start_edges
 
 
 # Power

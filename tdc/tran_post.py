@@ -16,6 +16,8 @@ REPLICA = ("replica.txt", ("v(sa_in)", "v(sa_end)", "v(sb_in)", "v(sb_end)", "v(
 BIAS = ("bias.txt", ("v(vctrl)", "v(vbn)"))
 SUPPLY = ("supply.txt", ("v(vdd)", "i(vdd)"))
 MEASUREMENT = ("measurement.txt", ("v(strobe)", "v(q31)", "v(qb_end)"))
+STAGES = ("stages.txt", tuple(f"v(q{stage})" for stage in range(32)))
+PINS = ("pins.txt", ("v(start)", "v(stop)"))
 
 GLITCH = 100e-12
 # The lag is fitted over the first ten decisions after release, where gear 64
@@ -35,12 +37,16 @@ KINDS = ("zero", "bisect", "interval", "beyond")
 
 FIGURES = (
     "lock_error_pct", "lock_cycles", "launch_skew_ps", "capture_margin_ps", "capture_margin_meas_ps", "bias_lag_ns",
-    "interval_error_lsb", "codes_read", "overflow_read", "power_mw",
+    "loop_delay_decisions", "edge_ps", "misplacement_ps", "interval_error_lsb", "codes_read", "overflow_read",
+    "power_mw",
 )
 
 
 # Figures that a run may lack, with a note that says why
-OPTIONAL = ("bias_lag_ns",)
+OPTIONAL = ("bias_lag_ns", "loop_delay_decisions")
+
+# A start or stop pin edge is searched this long after the driver placed it
+PIN_REACH = 1e-9
 
 
 # Driver log
@@ -193,13 +199,15 @@ class Run:
         supply = self._waves(SUPPLY, done)
         if supply is None:
             self.problems.append("no supply voltage, so no edge threshold and no power")
-        else:
-            threshold = float(np.median(supply["v(vdd)"])) / 2
-            self._replica(log, threshold, done)
-            self._measurement(threshold, done)
-            self._power(log, supply)
+            return
+        threshold = float(np.median(supply["v(vdd)"])) / 2
+        self._replica(log, threshold, done)
+        readings = self._pins(log, threshold, done)
+        if readings is not None:
+            self._intervals(log, readings)
+            self._measurement(log, readings, threshold, done)
+        self._power(log, supply)
         self._bias(log)
-        self._intervals(log)
 
     def _waves(self, spec, done):
         name, vectors = spec
@@ -245,29 +253,79 @@ class Run:
         except measure.MeasureError as error:
             self.problems.append(f"launch skew: {error}")
 
-        strobe = edges["v(strobe)"]
-        if done is not None:
-            strobe = strobe[strobe <= done]
-        settled = np.concatenate((edges["v(q_end)"], edges["v(qb_end)"]))
-        margins = measure.capture_margins(strobe, settled)
+        # The phase detector reads the stop-first output, so only its rises are decisions.
+        margins = measure.replica_capture_margins(decisions, edges["v(strobe)"], edges["v(qb_end)"])
         if np.isfinite(margins).any():
-            self.figures["capture_margin_ps"] = float(np.nanmin(margins)) * 1e12
-            if not np.isfinite(margins).all():
-                self.notes.append(f"{int(np.sum(~np.isfinite(margins)))} strobe edges had no arbiter decision near them")
+            worst = int(np.nanargmin(margins))
+            self.figures["capture_margin_ps"] = float(margins[worst]) * 1e12
+            self.notes.append(
+                f"replica capture: {int(np.sum(np.isfinite(margins)))} decisions read stop first, the closest "
+                f"{margins[worst] * 1e12:.1f} ps at {decisions.start[worst] * 1e9:.3f} ns "
+                f"with 32(t1 - t2) = {decisions.difference[worst] / measure.PERIOD:.3f} T")
         else:
-            self.problems.append("capture margin: no strobe edge with an arbiter decision near it")
+            self.problems.append("capture margin: no replica decision read stop first")
 
-    def _measurement(self, threshold, done):
-        waves = self._waves(MEASUREMENT, done)
+        if complete.any():
+            series = decisions.difference[: np.flatnonzero(complete)[-1] + 1]
+            if log.events["release"]:
+                series = series[decisions.start[: series.size] >= log.times("release")[0]]
+            series = series[np.isfinite(series)]
+            try:
+                delays = measure.loop_delays(series)
+            except measure.MeasureError as error:
+                self.notes.append(f"loop delay not measured: {error}")
+            else:
+                self.figures["loop_delay_decisions"] = max(delay for _, delay in delays)
+                self.notes.append("loop delay: " + ", ".join(
+                    f"{delay} decisions after the reversal at decision {index}" for index, delay in delays))
+
+    def _pins(self, log, threshold, done):
+        """Readings with the intervals measured at the start and stop pins, in log order."""
+        waves = self._waves(PINS, done)
         if waves is None:
+            return None
+        rises = {name: measure.crossings(waves.time, waves[name], threshold, "rise", GLITCH) for name in PINS[1]}
+        conversions = log.conversions
+        launches, measured = measure.measured_intervals(
+            rises["v(start)"], rises["v(stop)"], [conversion.start for conversion in conversions],
+            [conversion.reading.interval for conversion in conversions], PIN_REACH)
+        missing = [conversion for conversion, value in zip(conversions, measured) if not np.isfinite(value)]
+        for conversion in missing:
+            self.problems.append(
+                f"pins: no start or stop edge for the {conversion.kind} conversion at {conversion.start * 1e9:.3f} ns")
+        if missing:
+            return None
+        readings = []
+        for conversion, launch, value in zip(conversions, launches, measured):
+            print(f"conversion kind={conversion.kind} requested_ps={conversion.reading.interval * 1e12:.3f} "
+                  f"measured_ps={value * 1e12:.3f} code={conversion.reading.code} "
+                  f"overflow={int(conversion.reading.overflow)} launch_ns={launch * 1e9:.4f}")
+            readings.append(dataclasses.replace(conversion.reading, interval=float(value)))
+        self.launches = launches
+        misplaced = np.abs(np.array([reading.interval for reading in readings])
+                           - np.array([conversion.reading.interval for conversion in conversions]))
+        self.figures["misplacement_ps"] = float(np.max(misplaced)) * 1e12
+        return readings
+
+    def _measurement(self, log, readings, threshold, done):
+        waves = self._waves(MEASUREMENT, done)
+        stages = self._waves(STAGES, done)
+        if waves is None or stages is None or "edge_ps" not in self.figures:
             return
-        edges = {name: measure.crossings(waves.time, waves[name], threshold, "rise", GLITCH) for name in MEASUREMENT[1]}
-        settled = np.concatenate((edges["v(q31)"], edges["v(qb_end)"]))
-        margins = measure.capture_margins(edges["v(strobe)"], settled)
+        strobe = measure.crossings(waves.time, waves["v(strobe)"], threshold, "rise", GLITCH)
+        rises = [measure.crossings(stages.time, stages[name], threshold, "rise", GLITCH) for name in STAGES[1]]
+        margins, ties = measure.measurement_capture_margins(
+            strobe, rises, self.launches, [reading.interval for reading in readings], self.figures["edge_ps"] * 1e-12)
+        if ties:
+            self.notes.append(f"measurement capture: {ties} stage decisions within a quarter LSB of their code edge "
+                              "resolved after the strobe and are left out")
         if np.isfinite(margins).any():
-            self.figures["capture_margin_meas_ps"] = float(np.nanmin(margins)) * 1e12
+            worst = int(np.nanargmin(margins))
+            self.figures["capture_margin_meas_ps"] = float(margins[worst]) * 1e12
+            self.notes.append(f"measurement capture: closest {margins[worst] * 1e12:.1f} ps in the "
+                              f"{log.conversions[worst].kind} conversion at {log.conversions[worst].start * 1e9:.3f} ns")
         else:
-            self.problems.append("measurement capture margin: no strobe edge with an arbiter decision near it")
+            self.problems.append("measurement capture margin: no conversion read a stage before its strobe")
 
     def _bias(self, log):
         if not log.events["release"]:
@@ -287,24 +345,36 @@ class Run:
         if lag.fit < 0.9:
             self.notes.append(f"the first-order lag explains only {lag.fit:.0%} of vbn after release")
 
-    def _intervals(self, log):
-        intervals = log.of_kind("interval")
-        beyond = log.of_kind("beyond")
+    def _intervals(self, log, readings):
+        kinds = [conversion.kind for conversion in log.conversions]
+        bisection = [reading for kind, reading in zip(kinds, readings) if kind in ("zero", "bisect")]
+        intervals = [reading for kind, reading in zip(kinds, readings) if kind == "interval"]
+        beyond = [reading for kind, reading in zip(kinds, readings) if kind == "beyond"]
         try:
-            edge = measure.code_edge([conversion.reading for conversion in log.of_kind("zero", "bisect")])
-            error, read = measure.interval_figures([conversion.reading for conversion in intervals], edge)
-        except measure.MeasureError:
+            edge = measure.code_edge(bisection)
+            error, read = measure.interval_figures(intervals, edge)
+        except measure.MeasureError as error:
+            self.problems.append(f"intervals from the pins: {error}")
             return
+        self.figures["edge_ps"] = edge * 1e12
         self.figures["interval_error_lsb"] = error
         self.figures["codes_read"] = read
         if beyond:
-            self.figures["overflow_read"] = int(all(conversion.reading.overflow for conversion in beyond))
+            self.figures["overflow_read"] = int(all(reading.overflow for reading in beyond))
 
     def _power(self, log, supply):
         if not log.events["idle"]:
             return
         power = measure.supply_power(supply["v(vdd)"], supply["i(vdd)"])
         idle = log.events["idle"][-1]
+        locks = log.times("locked")
+        if not locks or idle[0] < min(locks):
+            self.problems.append("power: the idle window is not locked")
+            return
+        busy = [conversion for conversion in log.conversions if conversion.start < idle[1] and conversion.valid > idle[0]]
+        if busy:
+            self.problems.append(f"power: the idle window overlaps the conversion at {busy[0].start * 1e9:.3f} ns")
+            return
         starts = sorted(conversion.start for conversion in log.conversions) + [idle[0]]
         windows = []
         for conversion in log.of_kind("interval"):

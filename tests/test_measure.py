@@ -166,31 +166,122 @@ def test_launch_skew_keeps_its_sign(skew):
     assert measure.launch_skew(decisions) == pytest.approx(skew, abs=1e-16)
 
 
+def decisions_at(start_end, stop_end):
+    """Decisions launched every 2T whose start and stop edges reach the replica end at the given times."""
+    start_end, stop_end = np.asarray(start_end, dtype=float), np.asarray(stop_end, dtype=float)
+    start = 1 * NS + 2 * PERIOD * np.arange(start_end.size)
+    stop = start + PERIOD
+    return measure.Decisions(start, stop, start_end - start, stop_end - stop)
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_capture_margin_worst_in_either_order(order):
-    strobe = np.array([10, 14, 18]) * NS
-    settled = strobe - np.array([200, -50, 100])[::order] * PS
-    settled = np.append(settled, [1, 30]) * 1.0
+def test_replica_margin_reads_stop_first_decisions_in_either_order(order):
+    # stop first by 40 ps, start first by 30 ps, stop first by 10 ps with a 290 ps late decision
+    lead = np.array([40, -30, 10])[::order] * PS
+    late = np.array([0, 0, 290])[::order] * PS
+    start = 1 * NS + 2 * PERIOD * np.arange(3)
+    start_end = start + 5 * NS
+    stop_end = start_end - lead
+    strobe = start_end + 300 * PS
+    stop_first = (stop_end + 60 * PS + late)[lead > 0]
+    margins = measure.replica_capture_margins(decisions_at(start_end, stop_end), strobe, stop_first)
 
-    margins = measure.capture_margins(strobe, settled)
-
-    np.testing.assert_allclose(margins / PS, np.array([200, -50, 100])[::order])
-    assert np.nanmin(margins) == pytest.approx(-50 * PS)
-
-
-def test_capture_margin_skips_the_latch_turning_over():
-    # The decision settles 150 ps before the strobe, and the latch turns over 1.4 ns after it
-    # as its inputs fall. A decision 300 ps late still counts, as a negative margin.
-    strobe = np.array([10, 14]) * NS
-    settled = np.array([9.85, 11.4, 14.3, 15.4]) * NS
-    margins = measure.capture_margins(strobe, settled)
-    np.testing.assert_allclose(margins / PS, [150, -300])
+    expected = np.array([300 + 40 - 60, np.nan, 300 + 10 - 60 - 290])[::order]
+    np.testing.assert_allclose(margins / PS, expected)
+    assert np.nanmin(margins) == pytest.approx(-40 * PS)
 
 
-def test_capture_margin_without_a_decision_is_nan():
-    margins = measure.capture_margins(np.array([10, 14]) * NS, np.array([9.8]) * NS)
-    assert margins[0] == pytest.approx(200 * PS)
-    assert np.isnan(margins[1])
+def test_replica_margin_skips_the_latch_turning_over():
+    # start first: the stop-first output rises only when the start pulse ends, 2T after its edge
+    start_end = np.array([6, 14]) * NS
+    stop_end = start_end + 100 * PS
+    strobe = start_end + 300 * PS
+    margins = measure.replica_capture_margins(decisions_at(start_end, stop_end), strobe, start_end + PERIOD + 50 * PS)
+    assert np.isnan(margins).all()
+
+
+def test_replica_margin_without_a_strobe_is_nan():
+    start_end = np.array([6, 14]) * NS
+    stop_end = start_end - 100 * PS
+    margins = measure.replica_capture_margins(decisions_at(start_end, stop_end), start_end[:1] + 300 * PS,
+                                              stop_end + 60 * PS)
+    assert margins[0] == pytest.approx(340 * PS) and np.isnan(margins[1])
+
+
+def line_rises(launch, strobe, ones, lead=200 * PS):
+    """Stage rises of one conversion: stages below ones rise 50 ps apart, the last lead before the strobe."""
+    return [[strobe - lead - (ones - 1 - stage) * 50 * PS] if stage < ones else [] for stage in range(32)]
+
+
+def merge(*conversions):
+    return [sorted(sum((conversion[stage] for conversion in conversions), [])) for stage in range(32)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_measurement_margin_of_the_last_stage_in_either_order(order):
+    launches = np.array([100, 120]) * NS
+    strobe = launches + 7 * NS
+    leads = [150 * PS, 250 * PS][::order]
+    rises = merge(*(line_rises(launch, read, 10, lead) for launch, read, lead in zip(launches, strobe, leads)))
+    margins, ties = measure.measurement_capture_margins(strobe, rises, launches, [700 * PS] * 2, 62.5 * PS)
+
+    np.testing.assert_allclose(margins / PS, np.array([150, 250])[::order])
+    assert ties == 0
+
+
+def test_measurement_margin_late_stage_and_tie():
+    launches = np.array([100, 120, 140]) * NS
+    strobe = launches + 7 * NS
+    # codes 10, 10 and 0: a stage far from its edge resolves 80 ps late in the first, the
+    # edge stage of the second (700 ps against 62.5 + 10 LSB = 687.5 ps) 30 ps late
+    first = line_rises(launches[0], strobe[0], 10)
+    first[20] = [strobe[0] + 80 * PS]
+    second = line_rises(launches[1], strobe[1], 10)
+    second[10] = [strobe[1] + 30 * PS]
+    margins, ties = measure.measurement_capture_margins(strobe, merge(first, second), launches,
+                                                        [700 * PS, 690 * PS, 0.0], 62.5 * PS)
+    np.testing.assert_allclose(margins[:2] / PS, [-80, 200])
+    assert np.isnan(margins[2]) and ties == 1
+
+
+def test_measured_intervals_from_pin_edges():
+    starts = np.array([100, 120, 140]) * NS
+    requested = np.array([100, -50, 1900]) * PS
+    start_rises = starts + 80 * PS
+    stop_rises = starts + requested + np.array([95, 70, 80]) * PS
+    launches, measured = measure.measured_intervals(start_rises, stop_rises, starts, requested)
+    np.testing.assert_allclose(launches, start_rises)
+    np.testing.assert_allclose(measured / PS, [115, -60, 1900], atol=1e-6)
+
+    _, measured = measure.measured_intervals(start_rises, stop_rises[[0, 2]], starts, requested)
+    assert np.isnan(measured[1]) and np.isfinite(measured[[0, 2]]).all()
+
+
+def plant(delay, count=60, start=-640.5, steps=(64, 8, 1)):
+    """32(t1 - t2) of a bang-bang loop with the given delay, stepping down a gear at each reversal."""
+    d = [start]
+    gear = 0
+    history = [start]
+    for number in range(count):
+        seen = history[max(0, number - delay + 1)]
+        if number and np.sign(seen) != np.sign(history[max(0, number - delay)]):
+            gear = min(gear + 1, len(steps) - 1)
+        history.append(history[-1] + (-1 if seen > 0 else 1) * steps[gear])
+        d.append(seen)
+    return PERIOD + np.array(d[1:]) * 0.1 * PS
+
+
+@pytest.mark.parametrize("delay", [2, 3, 4])
+def test_loop_delay_of_a_plant(delay):
+    found = measure.loop_delays(plant(delay))
+    assert [taken for _, taken in found] == [delay, delay]
+
+
+def test_loop_delay_needs_a_clear_reversal():
+    with pytest.raises(MeasureError, match="no reversal"):
+        measure.loop_delays(PERIOD + np.linspace(-100, -10, 30) * PS)
+    with pytest.raises(MeasureError):
+        measure.loop_delays(np.array([PERIOD, np.nan, PERIOD]))
 
 
 # Intervals

@@ -25,6 +25,9 @@ EXPECTED = {
     "capture_margin_ps": -50.0,
     "capture_margin_meas_ps": 120.0,
     "bias_lag_ns": 1.2,
+    "loop_delay_decisions": 3,
+    "edge_ps": 82.375,
+    "misplacement_ps": 0.0,
     "interval_error_lsb": 0.47,
     "codes_read": 8,
     "overflow_read": 1,
@@ -67,7 +70,8 @@ Note: Simulation executed from .control section
 
 def lock_percent():
     """32(t1 - t2) - T of every decision, in percent of T."""
-    percent = [-50.0] * 10 + [-50, -30, -10, -5, 3, -1, 1, -1, 1, 2.5]
+    # reversal at decision 13 seen 3 decisions later, then one at 18 seen at once
+    percent = [-50.0] * 10 + [-50, -30, -10, 5, 15, 20, 12, 4, -2, 2.5]
     percent += [1.0 if k % 2 else -1.0 for k in range(20, 88)]
     percent[70] = 1.6
     return percent
@@ -90,6 +94,51 @@ def write_wrdata(path, time, columns, names=True):
     path.write_text("\n".join(lines) + "\n")
 
 
+def conversions_of(log):
+    """(start, requested interval, code, overflow) of every tdc_conv record, in seconds."""
+    found = re.findall(r"x_ps=(\S+) code=(\d+) overflow=([01]) t_start_ns=(\S+)", log)
+    return [(float(start) * NS, float(x) * PS, int(code), overflow == "1") for x, code, overflow, start in found]
+
+
+PIN_DELAY = 80 * PS
+MEAS_STROBE = 7 * NS
+
+
+def write_pins_and_stages(folder, log=LOG, misplaced=None, late=None, names=True):
+    """Start and stop pins, measurement strobe and stage outputs for the conversions of log.
+
+    misplaced maps a requested interval in ps to the error of its stop edge. Each stage that
+    reads 1 rises 200 ps before the strobe or earlier, the 357 ps conversion's last one 120 ps
+    before it, and late = (requested ps, stage, delay after the strobe) adds a late rise.
+    """
+    misplaced = misplaced or {}
+    start_rises, stop_rises, strobes = [], [], []
+    stage_rises = [[] for _ in range(32)]
+    for start, x, code, overflow in conversions_of(log):
+        launch = start + PIN_DELAY
+        start_rises.append(launch)
+        stop_rises.append(launch + x + misplaced.get(round(x / PS, 3), 0.0))
+        strobe = launch + MEAS_STROBE
+        strobes.append(strobe)
+        ones = 32 if overflow else code
+        lead = 120 * PS if round(x / PS) == 357 else 200 * PS
+        for stage in range(ones):
+            stage_rises[stage].append(strobe - lead - (ones - 1 - stage) * 50 * PS)
+        if late and round(x / PS) == late[0]:
+            stage_rises[late[1]].append(strobe + late[2])
+
+    signals = {"v(start)": pulses(start_rises, 5 * NS), "v(stop)": pulses(stop_rises, 5 * NS)}
+    time = np.unique(np.concatenate([corners for corners, _ in signals.values()] + [[END]]))
+    time = time[time <= END]
+    write_wrdata(folder / "pins.txt", time, {name: np.interp(time, *shape) for name, shape in signals.items()}, names)
+
+    signals = {f"v(q{stage})": pulses(rises, 1 * NS) for stage, rises in enumerate(stage_rises)}
+    time = np.unique(np.concatenate([corners for corners, _ in signals.values()] + [[END]]))
+    time = time[time <= END]
+    write_wrdata(folder / "stages.txt", time, {name: np.interp(time, *shape) for name, shape in signals.items()}, names)
+    return strobes
+
+
 def write_run(folder, percent=None, names=True, log=LOG):
     percent = lock_percent() if percent is None else percent
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,7 +150,7 @@ def write_run(folder, percent=None, names=True, log=LOG):
     start_end = start_in + 3.1 * NS + PERIOD * (1 + np.array(percent) / 100)
     settled = np.minimum(start_end, stop_end) + 60 * PS
     strobe = start_end + 300 * PS
-    settled[60] = strobe[60] + 50 * PS
+    settled[61] = strobe[61] + 50 * PS
     stop_first = stop_end < start_end
     signals = {
         "v(xcore.xreplica.sa_in)": pulses(start_in, PERIOD),
@@ -117,14 +166,12 @@ def write_run(folder, percent=None, names=True, log=LOG):
     write_wrdata(folder / "replica.txt", time,
                  {name: np.interp(time, *shape) for name, shape in signals.items()}, names)
 
-    # measurement line: q_end or qb_end settles 200 ps before each strobe, once only 120 ps
-    lead = np.full(strobe.shape, 200 * PS)
-    lead[20] = 120 * PS
-    decided = strobe - lead
+    # measurement line
+    strobes = write_pins_and_stages(folder, log, names=names)
     signals = {
-        "v(strobe)": pulses(strobe, 1 * NS),
-        "v(q31)": pulses(decided[~stop_first], 1.5 * NS),
-        "v(xcore.qb_end)": pulses(decided[stop_first], 1.5 * NS),
+        "v(strobe)": pulses(strobes, 1 * NS),
+        "v(q31)": pulses(strobes[-1:], 1.5 * NS),
+        "v(xcore.qb_end)": pulses(np.array(strobes[:-1]) - 300 * PS, 1.5 * NS),
     }
     time = np.unique(np.concatenate([corners for corners, _ in signals.values()] + [[END]]))
     time = time[time <= END]
@@ -192,6 +239,12 @@ def check(figures, **changes):
         assert figures[name] == pytest.approx(value, rel=0.02 if name == "bias_lag_ns" else 1e-4, abs=1e-6), name
 
 
+def interval_error(requested_ps, code, edge_ps=82.375, error_ps=0.0):
+    """Reading error in LSB of a conversion whose stop edge came error_ps late."""
+    lsb = 62.5
+    return abs(((code + 0.5) * lsb - (requested_ps + error_ps - (edge_ps - lsb))) / lsb)
+
+
 # Complete runs
 
 def test_complete_run_gives_every_figure(run, capsys):
@@ -213,6 +266,63 @@ def test_misread_interval_and_missed_overflow(run, capsys):
 
     assert status == 0, output
     check(figures, interval_error_lsb=1.47, codes_read=7, overflow_read=0)
+
+
+@pytest.mark.parametrize("error_ps, worst", [(15.0, interval_error(1643, 25, error_ps=15.0)),
+                                              (-15.0, interval_error(1900, 30))])
+def test_intervals_come_from_the_pins(run, capsys, error_ps, worst):
+    # 1643 ps is the worst reading as requested (0.47 LSB). A stop edge 15 ps late makes it
+    # worse, and 15 ps early makes it better than the 1900 ps reading.
+    write_pins_and_stages(run, misplaced={1643.0: error_ps * PS})
+    status, figures, output = post(run, capsys)
+
+    assert status == 0, output
+    assert worst == pytest.approx(0.71 if error_ps > 0 else 0.418, abs=1e-3)
+    check(figures, interval_error_lsb=worst, misplacement_ps=abs(error_ps))
+    line = re.search(r"^conversion kind=interval requested_ps=1643.000 measured_ps=(\S+) code=25 ", output, re.M)
+    assert line and float(line[1]) == pytest.approx(1643.0 + error_ps, abs=1e-3)
+
+
+def test_interval_late_by_twenty_ps_fails_its_reading(run, capsys):
+    write_pins_and_stages(run, misplaced={1900.0: -20 * PS})
+    status, figures, output = post(run, capsys)
+    assert status == 0, output
+    check(figures, interval_error_lsb=interval_error(1900, 30, error_ps=-20.0), misplacement_ps=20.0)
+    assert figures["interval_error_lsb"] == pytest.approx(0.738, abs=1e-3)
+
+
+def test_code_edge_comes_from_the_pins(run, capsys):
+    # the widest bisection point read 0 came 15 ps early, so the edge is (76 + 82.75) / 2
+    write_pins_and_stages(run, misplaced={82.0: -15 * PS})
+    status, figures, output = post(run, capsys)
+    assert status == 0, output
+    check(figures, edge_ps=79.375, misplacement_ps=15.0,
+          interval_error_lsb=interval_error(1643, 25, edge_ps=79.375))
+    assert figures["interval_error_lsb"] == pytest.approx(0.518, abs=1e-3)
+
+
+def test_missing_stop_edge_fails(run, capsys):
+    write_pins_and_stages(run, misplaced={871.0: 2 * NS})
+    status, figures, output = post(run, capsys)
+    assert (status, figures) == (1, {})
+    assert "no start or stop edge for the interval conversion at 270.000 ns" in output
+
+
+def test_late_stage_gives_a_negative_measurement_margin(run, capsys):
+    # stage 20 of the 1129 ps conversion (code 17) rises 90 ps after the strobe, far from a tie
+    write_pins_and_stages(run, late=(1129, 20, 90 * PS))
+    status, figures, output = post(run, capsys)
+    assert status == 0, output
+    check(figures, capture_margin_meas_ps=-90.0)
+
+
+def test_late_stage_at_its_code_edge_is_a_tie(run, capsys):
+    # stage 25 of the 1643 ps conversion races 1643 - 82.375 - 25 LSB = -1.9 ps, inside a quarter LSB
+    write_pins_and_stages(run, late=(1643, 25, 90 * PS))
+    status, figures, output = post(run, capsys)
+    assert status == 0, output
+    check(figures)
+    assert "1 stage decisions within a quarter LSB" in output
 
 
 def test_lock_that_never_settles_prints_a_failing_figure(tmp_path, capsys):
@@ -264,6 +374,8 @@ MISSING = {
     "unknown event": swap("tdc_event done", "tdc_event finished t_ns=349.0\ntdc_event done"),
     "lost lock": swap("tdc_event idle", "tdc_event unlock t_ns=325.0\ntdc_event idle"),
     "early conversion": swap("t_start_ns=120.0000", "t_start_ns=90.0000"),
+    "idle over a conversion": swap("idle from_ns=330.0000", "idle from_ns=315.0000"),
+    "idle before lock": swap("idle from_ns=330.0000 to_ns=350.0000", "idle from_ns=60.0000 to_ns=80.0000"),
 }
 
 
@@ -284,7 +396,10 @@ def test_missing_log_fails(run, capsys):
     assert "run.log" in output
 
 
-@pytest.mark.parametrize("name", ["replica.txt", "measurement.txt", "bias.txt", "supply.txt"])
+WAVEFORMS = ["replica.txt", "measurement.txt", "stages.txt", "pins.txt", "bias.txt", "supply.txt"]
+
+
+@pytest.mark.parametrize("name", WAVEFORMS)
 def test_missing_waveform_fails(run, capsys, name):
     (run / name).unlink()
     status, figures, output = post(run, capsys)
@@ -292,7 +407,7 @@ def test_missing_waveform_fails(run, capsys, name):
     assert name in output
 
 
-@pytest.mark.parametrize("name", ["replica.txt", "measurement.txt", "bias.txt", "supply.txt"])
+@pytest.mark.parametrize("name", WAVEFORMS)
 def test_waveform_cut_mid_line_fails(run, capsys, name):
     text = (run / name).read_text()
     (run / name).write_text(text[: text.index("\n", len(text) * 2 // 3) + 20])
