@@ -259,6 +259,16 @@ def test_files_without_vector_names(tmp_path, capsys):
     check(figures)
 
 
+def test_idle_window_ahead_of_the_conversions(run, capsys):
+    text = (run / "run.log").read_text().replace("tdc_event idle from_ns=330.0000 to_ns=350.0000\n", "")
+    text = text.replace("tdc_event locked t_ns=100.0000\n",
+                        "tdc_event locked t_ns=100.0000\ntdc_event idle from_ns=100.0000 to_ns=118.0000\n")
+    (run / "run.log").write_text(text)
+    status, figures, output = post(run, capsys)
+    assert status == 0, output
+    check(figures)
+
+
 def test_misread_interval_and_missed_overflow(run, capsys):
     edit_log(run, "x_ps=1643.000 code=25", "x_ps=1643.000 code=24")
     edit_log(run, "code=31 overflow=1", "code=31 overflow=0")
