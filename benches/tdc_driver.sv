@@ -22,14 +22,18 @@ module tdc_driver (
     // All times in ps
     // Pulse and spacing suit the resolving time of the present line, 32 t1 plus the strobe
     // delay, which is about 11.5 ns at ss_hot. For a 7 ns resolving time use a PULSE_WIDTH of
-    // 8 ns, which paces conversions at about 12 ns, set by the valid synchroniser.
-    localparam real PULSE_WIDTH    = 12_500.0;
+    // 8 ns, which paces conversions at about 12 ns, set by the valid synchroniser. The width
+    // stays a whole number of GRID steps, so the falling edges keep the phase of the rising ones.
+    localparam real PULSE_WIDTH    = 12_000.0;
     // Both lines must be low at every stage between conversions, and a stage sees the falling
     // start edge up to 31 LSB (1.94 ns) after the falling stop edge.
     localparam real LOW_TIME       = 3_000.0;
     // Edges are kept 370 ps off the 1 ns grid of clk edges, where the logic's outputs
-    // change too. An edge that coincides with them was lost once in d_cosim.
+    // change too. An edge that coincides with them was lost once in d_cosim. locked and valid
+    // rise on that grid, so the first edge of a conversion is placed a whole number of GRID
+    // steps after them.
     localparam real VALID_TO_START = 370.0;
+    localparam real GRID           = 1_000.0;
     localparam real LOCK_WAIT      = 4_370.0;
     localparam real IDLE_TIME      = 20_000.0;
     localparam real LOCK_TIMEOUT   = 800_000.0;
@@ -69,6 +73,7 @@ module tdc_driver (
     // Event lines
     logic was_locked = 1'b0;
     real  lock_time  = 0.0;
+    real  grid_time  = 0.0;
 
     always @(negedge preset)
         $display("tdc_event release t_ns=%.4f", now_ns());
@@ -76,6 +81,7 @@ module tdc_driver (
     always @(locked) begin
         if (locked === 1'b1) begin
             lock_time = $realtime;
+            grid_time = $realtime;
             $display("tdc_event locked t_ns=%.4f", now_ns());
         end else if (was_locked) begin
             $display("tdc_event unlock t_ns=%.4f", now_ns());
@@ -93,6 +99,7 @@ module tdc_driver (
 
     always @(posedge valid) begin
         valid_time = $realtime;
+        grid_time  = $realtime;
         #1;
         valid_code     = code;
         valid_overflow = overflow;
@@ -115,7 +122,8 @@ module tdc_driver (
     endfunction
 
     // One conversion
-    real last_fall = -1.0e9;
+    real last_fall    = -1.0e9;
+    real placed_start = 0.0;
     bit  failed     = 1'b0;
 
     task automatic convert(input string kind, input real x, output int result,
@@ -126,7 +134,9 @@ module tdc_driver (
             convert_once(kind, x, result, beyond, placed);
             if (failed || placed)
                 return;
-            $display("tdc_retry kind=%s x_ps=%.3f attempt=%0d", kind, x, attempt);
+            $display("tdc_retry kind=%s x_ps=%.3f attempt=%0d start_rise_ps=%.3f stop_rise_ps=%.3f start_fall_ps=%.3f stop_fall_ps=%.3f",
+                     kind, x, attempt, start_rise_seen - placed_start, stop_rise_seen - placed_start - x,
+                     start_fall_seen - placed_start - PULSE_WIDTH, stop_fall_seen - placed_start - x - PULSE_WIDTH);
             release_lines();
         end
         $display("tdc_error misplaced_edges kind=%s x_ps=%.3f", kind, x);
@@ -150,14 +160,16 @@ module tdc_driver (
 
     task automatic convert_once(input string kind, input real x, output int result,
                                 output bit beyond, output bit placed);
-        real t_start, t_stop, deadline;
+        real t_start, t_stop, deadline, earliest;
         int  count_before;
 
-        t_start = valid_time + VALID_TO_START;
-        if (t_start < last_fall + LOW_TIME)
-            t_start = last_fall + LOW_TIME;
-        if (t_start < $realtime)
-            t_start = $realtime;
+        earliest = valid_time + VALID_TO_START;
+        if (earliest < last_fall + LOW_TIME)
+            earliest = last_fall + LOW_TIME;
+        if (earliest < $realtime)
+            earliest = $realtime;
+        t_start = grid_time + VALID_TO_START
+                  + $ceil((earliest - grid_time - VALID_TO_START) / GRID - 1.0e-6) * GRID;
         if (x < 0.0)
             t_start = t_start - x;
         count_before = valid_count;
@@ -175,6 +187,7 @@ module tdc_driver (
             #(-x) start = 1'b0;
         end
         t_stop = t_start + x;
+        placed_start = t_start;
         last_fall = (x > 0.0 ? t_stop : t_start) + PULSE_WIDTH;
 
         // The buffered edges come back a few tens of ps later.

@@ -38,7 +38,8 @@ DRIVER_LINES = {
         rf"overflow=([01]) t_start_ns=({NUMBER}) t_valid_ns=({NUMBER})"),
     "edge": re.compile(rf"tdc_edge low_ps=({NUMBER}) high_ps=({NUMBER}) x_ps=({NUMBER})"),
     "error": re.compile(r"tdc_error (\w+)(?: \w+=\S+)*"),
-    "retry": re.compile(rf"tdc_retry kind=(zero|bisect|interval|beyond) x_ps=({NUMBER}) attempt=(\d+)"),
+    "retry": re.compile(rf"tdc_retry kind=(zero|bisect|interval|beyond) x_ps=({NUMBER}) attempt=(\d+)"
+                        rf"(?: \w+_ps=(?:{NUMBER}|-?inf|nan))*"),
 }
 
 
@@ -168,6 +169,8 @@ def check_sequence(driver, code_tolerance, edge_tolerance_ps):
         last_fall = starts[index - 1] + max(x_ps[index - 1], 0.0) / 1000.0 + width_ns
         assert first_rise >= last_fall + low_ns - 1e-4, index
         assert first_rise >= valids[index - 1] + driver_parameter("VALID_TO_START") / 1000.0 - 1e-4
+        phase = (first_rise - locked_ns - driver_parameter("VALID_TO_START") / 1000.0) % 1.0
+        assert min(phase, 1.0 - phase) < 1e-3, (index, first_rise)
         assert valids[index] > starts[index]
 
     # Bracket and bisection
