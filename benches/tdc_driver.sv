@@ -28,13 +28,13 @@ module tdc_driver (
     // Both lines must be low at every stage between conversions, and a stage sees the falling
     // start edge up to 31 LSB (1.94 ns) after the falling stop edge.
     localparam real LOW_TIME       = 3_000.0;
-    // Edges are kept 370 ps off the 1 ns grid of clk edges, where the logic's outputs
-    // change too. An edge that coincides with them was lost once in d_cosim. locked and valid
-    // rise on that grid, so the first edge of a conversion is placed a whole number of GRID
-    // steps after them.
-    localparam real VALID_TO_START = 370.0;
+    // The clk input changes every 1 ns, and a driver edge placed a few ps before such an input
+    // event was lost in d_cosim. Every conversion therefore starts a whole number of GRID steps
+    // plus 500 ps after locked or valid rose, which keeps its start edges 500 ps and the stop
+    // edges of every planned interval at least 114 ps off that grid.
+    localparam real VALID_TO_START = 500.0;
     localparam real GRID           = 1_000.0;
-    localparam real LOCK_WAIT      = 4_370.0;
+    localparam real LOCK_WAIT      = 4_500.0;
     localparam real IDLE_TIME      = 20_000.0;
     localparam real LOCK_TIMEOUT   = 800_000.0;
     localparam real VALID_TIMEOUT  = 40_000.0;
