@@ -25,11 +25,11 @@ module tdc_sequencer (
 
     // Limits from the loop delay
     // LOOP_DELAY is the number of decisions from a pump step to the first decision that sees
-    // it (line transit plus bias lag), rounded up from the slowest corner. A gear change is
-    // blanked for that long. TRACK can start 8 LOOP_DELAY gear-1 steps past lock and needs
-    // about 9 LOOP_DELAY decisions to come back, and a locked loop reverses at least every
-    // 2 LOOP_DELAY + 1 decisions, so both limits carry close to twice that.
-    localparam int LOOP_DELAY        = 4;
+    // it (line transit plus bias lag), as measured at the slowest corner (ss_hot). A gear
+    // change is blanked for that long. TRACK starts up to about 8 (LOOP_DELAY - 2) gear-1 steps
+    // past lock and needs about 9 LOOP_DELAY - 16 decisions to reverse, and a locked loop
+    // reverses at least every 2 LOOP_DELAY + 1 decisions, so both limits carry at least twice that.
+    localparam int LOOP_DELAY        = 6;
     localparam int SETTLE_DECISIONS  = LOOP_DELAY;
     localparam int TRACK_TIMEOUT     = 16 * LOOP_DELAY;
     localparam int LOCKED_TIMEOUT    = 4 * LOOP_DELAY + 4;

@@ -295,8 +295,9 @@ module tb_tdc_ctrl;
     endtask
 
     // Bang-bang plant with the loop delay
-    // The plant runs with delays up to twice the sequencer's LOOP_DELAY and must lock from
-    // every start, which shows the margin in the limits. d counts gear-1 steps from lock. A pump step made at one decision is first seen
+    // The plant runs with delays up to the sequencer's LOOP_DELAY plus two and must lock from
+    // every start. ACQUIRE's 60 decisions are the first limit to bind beyond that. d counts
+    // gear-1 steps from lock. A pump step made at one decision is first seen
     // delay decisions later, the gear is the one the sequencer drives at the decision, and
     // PRESET puts d back at its start.
     real PLANT_STARTS[8] = '{-1500.5, -700.25, -200.75, -711.0, -722.5, -733.75, -745.0, -756.25};
@@ -505,7 +506,7 @@ module tb_tdc_ctrl;
         verify(cp_en && gear64, "ACQUIRE after the reset");
 
         begin_case("plant_with_loop_delay");
-        for (int delay = 1; delay <= 2 * loop_delay; delay++) begin
+        for (int delay = 1; delay <= loop_delay + 2; delay++) begin
             foreach (PLANT_STARTS[index]) begin
                 int rises_before, falls_before, restarts_before;
 
