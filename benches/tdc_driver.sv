@@ -1,6 +1,6 @@
 // Conversion driver for the transient benches, not for synthesis.
-// Once the loop locks it converts the zero interval, bisects the first code edge, reads
-// eight intervals and one beyond the line, idles and raises done. Every event is printed
+// Once the loop locks it idles, converts the zero interval, bisects the first code edge,
+// reads eight intervals and one beyond the line, and raises done. Every event is printed
 // as one line, so the run log can be read back by a script.
 
 `timescale 1ps / 1fs
@@ -20,24 +20,37 @@ module tdc_driver (
 );
 
     // All times in ps
-    localparam real LOCK_TIMEOUT   = 2_000_000.0;
-    // Edges are kept 370 ps off the 1 ns grid of clk edges, where the logic's outputs
-    // change too. An edge that coincides with them was lost once in d_cosim.
-    localparam real LOCK_WAIT      = 20_370.0;
+    // Pulse and spacing suit the resolving time of the present line, 32 t1 plus the strobe
+    // delay, which is about 11.5 ns at ss_hot. For a 7 ns resolving time use a PULSE_WIDTH of
+    // 8 ns, which paces conversions at about 12 ns, set by the valid synchroniser. The width
+    // stays a whole number of GRID steps, so the falling edges keep the phase of the rising ones.
     localparam real PULSE_WIDTH    = 12_000.0;
-    localparam real VALID_TO_START = 2_370.0;
-    localparam real START_SPACING  = 20_000.0;
-    localparam real VALID_TIMEOUT  = 40_000.0;
+    // Both lines must be low at every stage between conversions, and a stage sees the falling
+    // start edge up to 31 LSB (1.94 ns) after the falling stop edge.
+    localparam real LOW_TIME       = 3_000.0;
+    // The clk input changes every 1 ns, and a driver edge placed a few ps before such an input
+    // event was lost in d_cosim. Every conversion therefore starts a whole number of GRID steps
+    // plus 500 ps after locked or valid rose, which keeps its start edges 500 ps and the stop
+    // edges of every planned interval at least 114 ps off that grid.
+    localparam real VALID_TO_START = 500.0;
+    localparam real GRID           = 1_000.0;
+    localparam real LOCK_WAIT      = 4_500.0;
     localparam real IDLE_TIME      = 20_000.0;
+    localparam real LOCK_TIMEOUT   = 800_000.0;
+    localparam real VALID_TIMEOUT  = 40_000.0;
     localparam real POLL_STEP      = 100.0;
-    localparam real EDGE_LOW       = -128.0;
-    localparam real EDGE_HIGH      = 256.0;
+    // The first code edge is expected at 1 LSB within the 0.5 LSB offset budget, so the
+    // bracket starts at the zero interval and 2 LSB and widens by 2 LSB when it misses.
+    localparam real EDGE_HIGH      = 125.0;
+    localparam real EDGE_WIDEN     = 125.0;
+    localparam int  EDGE_WIDENINGS = 3;
     localparam real EDGE_WIDTH     = 2.0;
     localparam real BEYOND         = 2_300.0;
     localparam int  INTERVAL_COUNT = 8;
     localparam real EDGE_SLACK     = 300.0;
     localparam real INTERVAL_SLACK = 20.0;
-    localparam real FEEDBACK_WAIT  = 1_000.0;
+    localparam real FEEDBACK_WAIT  = 500.0;
+    localparam real READOUT_TIME   = 8_000.0;
     localparam int  TRIES          = 3;
 
     function automatic real interval(input int index);
@@ -60,6 +73,7 @@ module tdc_driver (
     // Event lines
     logic was_locked = 1'b0;
     real  lock_time  = 0.0;
+    real  grid_time  = 0.0;
 
     always @(negedge preset)
         $display("tdc_event release t_ns=%.4f", now_ns());
@@ -67,6 +81,7 @@ module tdc_driver (
     always @(locked) begin
         if (locked === 1'b1) begin
             lock_time = $realtime;
+            grid_time = $realtime;
             $display("tdc_event locked t_ns=%.4f", now_ns());
         end else if (was_locked) begin
             $display("tdc_event unlock t_ns=%.4f", now_ns());
@@ -84,6 +99,7 @@ module tdc_driver (
 
     always @(posedge valid) begin
         valid_time = $realtime;
+        grid_time  = $realtime;
         #1;
         valid_code     = code;
         valid_overflow = overflow;
@@ -106,7 +122,8 @@ module tdc_driver (
     endfunction
 
     // One conversion
-    real last_start = -1.0e9;
+    real last_fall    = -1.0e9;
+    real placed_start = 0.0;
     bit  failed     = 1'b0;
 
     task automatic convert(input string kind, input real x, output int result,
@@ -117,14 +134,17 @@ module tdc_driver (
             convert_once(kind, x, result, beyond, placed);
             if (failed || placed)
                 return;
-            $display("tdc_retry kind=%s x_ps=%.3f attempt=%0d", kind, x, attempt);
+            $display("tdc_retry kind=%s x_ps=%.3f attempt=%0d start_rise_ps=%.3f stop_rise_ps=%.3f start_fall_ps=%.3f stop_fall_ps=%.3f",
+                     kind, x, attempt, start_rise_seen - placed_start, stop_rise_seen - placed_start - x,
+                     start_fall_seen - placed_start - PULSE_WIDTH, stop_fall_seen - placed_start - x - PULSE_WIDTH);
             release_lines();
         end
         $display("tdc_error misplaced_edges kind=%s x_ps=%.3f", kind, x);
         failed = 1'b1;
     endtask
 
-    // Bring both nets low again after a lost edge, then let the lines clear.
+    // Bring both nets low again after a lost edge, then let the lines clear. The short pulse
+    // can make a conversion of its own, so its valid is let pass before the repeat.
     task automatic release_lines();
         if (start_fb !== 1'b0) begin
             start = 1'b1;
@@ -134,19 +154,22 @@ module tdc_driver (
             stop = 1'b1;
             #(POLL_STEP) stop = 1'b0;
         end
-        #(START_SPACING);
+        #(PULSE_WIDTH + READOUT_TIME);
+        last_fall = $realtime;
     endtask
 
     task automatic convert_once(input string kind, input real x, output int result,
                                 output bit beyond, output bit placed);
-        real t_start, t_stop, deadline;
+        real t_start, t_stop, deadline, earliest;
         int  count_before;
 
-        t_start = valid_time + VALID_TO_START;
-        if (t_start < last_start + START_SPACING)
-            t_start = last_start + START_SPACING;
-        if (t_start < $realtime)
-            t_start = $realtime;
+        earliest = valid_time + VALID_TO_START;
+        if (earliest < last_fall + LOW_TIME)
+            earliest = last_fall + LOW_TIME;
+        if (earliest < $realtime)
+            earliest = $realtime;
+        t_start = grid_time + VALID_TO_START
+                  + $ceil((earliest - grid_time - VALID_TO_START) / GRID - 1.0e-6) * GRID;
         if (x < 0.0)
             t_start = t_start - x;
         count_before = valid_count;
@@ -163,8 +186,9 @@ module tdc_driver (
             #(PULSE_WIDTH + x) stop = 1'b0;
             #(-x) start = 1'b0;
         end
-        last_start = t_start;
         t_stop = t_start + x;
+        placed_start = t_start;
+        last_fall = (x > 0.0 ? t_stop : t_start) + PULSE_WIDTH;
 
         // The buffered edges come back a few tens of ps later.
         #(FEEDBACK_WAIT);
@@ -204,7 +228,7 @@ module tdc_driver (
     task automatic run_sequence();
         int  result;
         bit  beyond;
-        int  low_code, high_code;
+        int  low_code, high_code, widenings;
         real low, high, middle, deadline;
 
         wait (rst_n === 1'b1);
@@ -217,20 +241,41 @@ module tdc_driver (
         end
         #(lock_time + LOCK_WAIT - $realtime);
 
-        // Zero interval
-        convert("zero", 0.0, result, beyond);
-        if (failed)
-            return;
+        // Idle, locked and before any conversion, for the idle power
+        $display("tdc_event idle from_ns=%.4f to_ns=%.4f", now_ns(),
+                 ($realtime + IDLE_TIME) / 1000.0);
+        #(IDLE_TIME);
 
-        // First code edge
-        low  = EDGE_LOW;
-        high = EDGE_HIGH;
-        convert("bisect", low, low_code, beyond);
+        // Zero interval, the low end of the bracket
+        convert("zero", 0.0, low_code, beyond);
         if (failed)
             return;
+        low = 0.0;
+
+        // Bracket of the first code edge
+        high = EDGE_HIGH;
         convert("bisect", high, high_code, beyond);
         if (failed)
             return;
+        widenings = 0;
+        while (widenings < EDGE_WIDENINGS && (low_code != 0 || high_code < 1)) begin
+            if (low_code != 0) begin
+                high = low;
+                high_code = low_code;
+                low = low - EDGE_WIDEN;
+                convert("bisect", low, low_code, beyond);
+            end else begin
+                low = high;
+                low_code = high_code;
+                high = high + EDGE_WIDEN;
+                convert("bisect", high, high_code, beyond);
+            end
+            if (failed)
+                return;
+            widenings++;
+        end
+
+        // Bisection
         if (low_code != 0 || high_code < 1) begin
             $display("tdc_error edge_outside low_ps=%.3f low_code=%0d high_ps=%.3f high_code=%0d",
                      low, low_code, high, high_code);
@@ -262,11 +307,6 @@ module tdc_driver (
             return;
         if (!beyond)
             $display("tdc_error no_overflow x_ps=%.3f code=%0d", BEYOND, result);
-
-        // Idle
-        $display("tdc_event idle from_ns=%.4f to_ns=%.4f", now_ns(),
-                 ($realtime + IDLE_TIME) / 1000.0);
-        #(IDLE_TIME);
     endtask
 
     initial begin
