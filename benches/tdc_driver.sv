@@ -20,11 +20,11 @@ module tdc_driver (
 );
 
     // All times in ps
-    // Pulse and spacing suit the resolving time of the present line, 32 t1 plus the strobe
-    // delay, which is about 11.5 ns at ss_hot. For a 7 ns resolving time use a PULSE_WIDTH of
-    // 8 ns, which paces conversions at about 12 ns, set by the valid synchroniser. The width
-    // stays a whole number of GRID steps, so the falling edges keep the phase of the rising ones.
-    localparam real PULSE_WIDTH    = 12_000.0;
+    // The pulse covers the resolving time, 32 t1 plus the strobe delay, which is about 6.9 ns
+    // at ss_hot on the drawn line. Conversions then pace at about 12 ns, set by the valid
+    // synchroniser. The width stays a whole number of GRID steps, so the falling edges keep
+    // the phase of the rising ones.
+    localparam real PULSE_WIDTH    = 8_000.0;
     // Both lines must be low at every stage between conversions, and a stage sees the falling
     // start edge up to 31 LSB (1.94 ns) after the falling stop edge.
     localparam real LOW_TIME       = 3_000.0;

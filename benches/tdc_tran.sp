@@ -28,10 +28,10 @@ save done vdd#branch v(vdd) v(vctrl) v(vbn) v(strobe) v(start) v(stop) v(xcore.q
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 + v(xcore.xrep.a0) v(xcore.xrep.a32) v(xcore.xrep.b0) v(xcore.xrep.b32)
-+ v(xcore.q_end_rep) v(xcore.qb_end_rep) v(xcore.strobe_rep)
++ v(xcore.q_end_rep) v(xcore.qb_end_rep) v(xcore.strobe_stop_rep)
 stop when v(done) > 0.6
 tran 50p 1500n 0 50p
-wrdata replica.txt v(xcore.xrep.a0) v(xcore.xrep.a32) v(xcore.xrep.b0) v(xcore.xrep.b32) v(xcore.q_end_rep) v(xcore.qb_end_rep) v(xcore.strobe_rep)
+wrdata replica.txt v(xcore.xrep.a0) v(xcore.xrep.a32) v(xcore.xrep.b0) v(xcore.xrep.b32) v(xcore.q_end_rep) v(xcore.qb_end_rep) v(xcore.strobe_stop_rep)
 wrdata measurement.txt v(strobe) v(q31) v(xcore.qb_end)
 wrdata stages.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 wrdata pins.txt v(start) v(stop)

@@ -137,6 +137,15 @@ def lock_error_pct(decisions, period=PERIOD, count=LOCK_WINDOW):
     return float(np.max(np.abs(difference[-count:] - period)) / period * 100)
 
 
+def lock_offset_pct(decisions, period=PERIOD, count=LOCK_WINDOW):
+    """Mean of (32(t1 - t2) - T) / T in percent over the last count complete decisions."""
+    difference = decisions.difference
+    difference = difference[np.isfinite(difference)]
+    if difference.size < count:
+        raise MeasureError(f"only {difference.size} complete decisions, {count} needed for the lock offset")
+    return float(np.mean(difference[-count:] - period) / period * 100)
+
+
 def lock_cycles(decisions, release, period=PERIOD, tolerance=LOCK_TOLERANCE):
     """Clock cycles from release to the decision after which 32(t1 - t2) stays within tolerance of T.
 

@@ -36,7 +36,7 @@ CONVERSION_FIELDS = ("kind", "x_ps", "code", "overflow", "t_start_ns", "t_valid_
 KINDS = ("zero", "bisect", "interval", "beyond")
 
 FIGURES = (
-    "lock_error_pct", "lock_cycles", "launch_skew_ps", "capture_margin_ps", "capture_margin_meas_ps", "bias_lag_ns",
+    "lock_error_pct", "lock_offset_pct", "lock_cycles", "launch_skew_ps", "capture_margin_ps", "capture_margin_meas_ps", "bias_lag_ns",
     "loop_delay_decisions", "edge_ps", "misplacement_ps", "interval_error_lsb", "codes_read", "overflow_read",
     "power_mw",
 )
@@ -239,6 +239,10 @@ class Run:
             self.figures["lock_error_pct"] = measure.lock_error_pct(decisions)
         except measure.MeasureError as error:
             self.problems.append(f"lock error: {error}")
+        try:
+            self.figures["lock_offset_pct"] = measure.lock_offset_pct(decisions)
+        except measure.MeasureError as error:
+            self.problems.append(f"lock offset: {error}")
         if log.events["release"]:
             release = log.times("release")[0]
             try:

@@ -169,7 +169,8 @@ def check_sequence(driver, code_tolerance, edge_tolerance_ps):
         last_fall = starts[index - 1] + max(x_ps[index - 1], 0.0) / 1000.0 + width_ns
         assert first_rise >= last_fall + low_ns - 1e-4, index
         assert first_rise >= valids[index - 1] + driver_parameter("VALID_TO_START") / 1000.0 - 1e-4
-        phase = (first_rise - locked_ns - driver_parameter("VALID_TO_START") / 1000.0) % 1.0
+        # the grid restarts at every valid, whose phase against clk moves by a few ps
+        phase = (first_rise - valids[index - 1] - driver_parameter("VALID_TO_START") / 1000.0) % 1.0
         assert min(phase, 1.0 - phase) < 1e-3, (index, first_rise)
         assert valids[index] > starts[index]
 

@@ -135,6 +135,18 @@ def test_lock_error_needs_forty_decisions():
         measure.lock_error_pct(decisions_of([0.1] * 39))
 
 
+def test_lock_offset_is_the_signed_mean_of_the_last_forty():
+    decisions = decisions_of([9.0] * 10 + [-0.5, -1.5] * 20)
+    assert measure.lock_offset_pct(decisions) == pytest.approx(-1.0)
+    decisions = decisions_of([-9.0] * 10 + [0.4, 1.2] * 20)
+    assert measure.lock_offset_pct(decisions) == pytest.approx(0.8)
+
+
+def test_lock_offset_needs_forty_decisions():
+    with pytest.raises(MeasureError, match="39 complete"):
+        measure.lock_offset_pct(decisions_of([0.1] * 39))
+
+
 def test_lock_cycles_from_release_to_the_last_entry():
     # decisions every 4 ns from 1 ns, release at 40.5 ns; the last one outside is at 77 ns
     percent = [-50] * 10 + [-50, -30, -10, -5, 3, -1, 1, -1, 1, 2.5] + [1, -1.9] * 20

@@ -20,6 +20,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 EXPECTED = {
     "lock_error_pct": 1.6,
+    # last forty: twenty at +1, nineteen at -1 and one at 1.6
+    "lock_offset_pct": 2.6 / 40,
     "lock_cycles": (81 - 40.5) / 2,
     "launch_skew_ps": 3.0,
     "capture_margin_ps": -50.0,
