@@ -5,25 +5,36 @@ Design
 ------
 
 The converter is a Vernier delay line of 32 stages. Each stage (``tdc_stage``) holds a
-current-starved buffer on the start chain, a fixed buffer on the stop chain and a
-cross-coupled NAND arbiter between their outputs. The start edge is slower by
-``t_R = t1 - t2`` in every stage, so the stop edge overtakes it after ``x / t_R`` stages for an
-interval ``x``. The arbiter of stage ``k`` reads high while the start edge still leads there,
-and the read-out counts the ones. A strobe taken from the start chain end, four fixed buffers
-later, captures the arbiters.
+current-starved buffer on the start chain, a fixed buffer on the stop chain, a cross-coupled
+NAND arbiter between their outputs and a tap inverter on the stop node. The start edge is
+slower by ``t_R = t1 - t2`` in every stage, so the stop edge overtakes it after ``x / t_R``
+stages for an interval ``x``. The arbiter of stage ``k`` reads high while the start edge still
+leads there, and the read-out counts the ones. A strobe taken from the start chain end through
+a short chain of kit cells captures the arbiters.
 
 A replica of the same ``tdc_line`` carries ``a = clk/2`` on its start chain and ``b``, the same
-square wave one period later, on its stop chain. Its last arbiter decides once every two
-clock periods whether ``32 t1`` is shorter than ``T + 32 t2``. The phase detector captures the
-stop-first output on the replica strobe and opens the charge pump for a self-timed pulse of
-about 1.5 ns. Start first means ``32 (t1 - t2) < T``, so the pump lowers ``vctrl``, the
-starving current falls and ``t1`` grows. ``bias_mirror`` turns ``vctrl`` into a current through
-a degenerated NMOS, adds a floor from ``ibias``, and mirrors it at 1:2 into a diode of 16 starver
-units that sets ``vbn`` for both lines.
+square wave one period later, on its stop chain. Its last arbiter decides once every two clock
+periods whether ``32 t1`` is shorter than ``T + 32 t2``. The phase detector captures that
+decision on a strobe from the stop chain end, and the decision of stage 16 on a strobe from the
+stop chain after stage 16 (the tap of stage 16). It pumps up (``dir`` high, the line too slow)
+when either capture reads stop first, and opens the charge pump for a self-timed pulse of about
+1.5 ns. Start first at both means ``32 (t1 - t2) < T``, so the pump lowers ``vctrl``, the starving
+current falls and ``t1`` grows. The stage-16 capture reads stop first from 2T to 4T, where the
+end capture alone would read start first, so no point but T is stable. ``bias_mirror`` turns
+``vctrl`` into a current through a degenerated NMOS, adds a floor from ``ibias``, and mirrors it
+at 1:2 into a diode of seven starver units that sets ``vbn`` for both lines.
 
 The sequencer presets ``vctrl`` to ``vdd`` (the shortest ``t1``), releases the loop in gear 64
-and steps the pump gear down at each reversal (64, 8, 1). Lock is flagged after four
-reversals in gear 1.
+and steps the pump gear down at each reversal (64, 8, 1). Lock is flagged after four reversals
+in gear 1.
+
+The line is drawn in Magic (``layout/tdc_line.tcl``) and the extracted line serves as both the
+measurement and the replica line in ``tdc_tran``, so extraction shifts both alike.
+
+.. figure:: tdc_line_layout.png
+
+   Both ends of the drawn ``tdc_line``: the input dummy and first stages, and the last stages
+   with the strobe chains. Made by ``make layout-picture``.
 
 Sizing
 ------
@@ -35,61 +46,78 @@ Sizing
      - Size
      - Reason
    * - starver (``buf_starved``, ``buf_fixed``)
-     - 1.8 um / 2.25 um
-     - W L of 4 um2 holds sigma Vt near 2 mV. W/L of 0.8 puts lock near ``vbn`` = 0.65 V at tt,
-       where the effective gm/I is about 6 /V. A larger area hangs too much channel
-       capacitance on the inner node and the edge no longer feels the starving.
-   * - switch NMOS, PMOS of the buffers
-     - 1.0 um and 1.6 um / 0.13 um
+     - 4 um / 1 um
+     - W L of 4 um2 holds sigma Vt near 2 mV. Lock falls near ``vbn`` = 0.6 V at tt, with gm/I
+       of 4.6 to 6.1 /V over the four corners (DC runs of one starver).
+   * - switch PMOS of the buffers
+     - 3.2 um / 0.13 um
+     - The kit's length spread moves a 0.13 um PMOS's drive by 2.2%, whatever its width, and it
+       led the stage mismatch. A longer PMOS slowed the stage more than it gained, so the stage
+       is kept fast instead, which keeps the spread in picoseconds small.
+   * - switch NMOS of the buffers
+     - 2.0 um / 0.13 um
      - strong against the starver, so the starving current sets the delay
    * - arbiter NAND
      - NMOS 0.8 um, PMOS 0.6 um
      - the input drives the bottom NMOS in both halves, so the two inputs load alike
+   * - tap inverter
+     - PMOS 0.5 um, NMOS 0.3 um
+     - the same small load on every stop node, so the strobe taps of stage 16 and 32 add no step
    * - ``vbn`` diode
-     - 16 x 1.8 um / 2.25 um
-     - gm near 2 mS at lock keeps the bias lag within one decision
+     - 7 x 4 um / 1 um
+     - gm of 2.5 to 4 mS at lock holds the bias lag within one decision
    * - degeneration
-     - 600 Ohm rppd under a 20 um NMOS
-     - a nearly linear ``vctrl`` to current
+     - rppd 2 um x 7.1 um under a 20 um NMOS
+     - the preset current puts ``32 (t1 - t2)`` at 0.3 T to 0.65 T
    * - PMOS mirror
      - 80 um in, 160 um out, L 0.5 um
-     - the 1:2 ratio lets the preset current reach lock at ss, -40 C and 1.08 V
+     - 1:2, so the input branch draws half of the diode current
    * - floor
-     - 120 uA from ``ibias``
-     - keeps both lines running at any ``vctrl``
+     - 168 uA from ``ibias`` (336 uA after the mirror)
+     - keeps both lines running at any ``vctrl`` and ``32 (t1 - t2)`` near 2 T to 2.5 T there
    * - pump units
      - 1.25, 10 and 80 uA
-     - gear 1 moves ``vctrl`` by 0.37 mV, about 3 ps of ``32 (t1 - t2)`` at tt
+     - gear 1 moves ``vctrl`` by 0.37 mV, about 2 ps of ``32 (t1 - t2)``
    * - loop filter ``C_F``
      - 58 um x 58 um cap_cmim, 5 pF
-     - 
+     - sets the gear steps with the pump currents and a 1.5 ns pulse
    * - ``vbn`` decoupling
-     - 26 um x 26 um cap_cmim, 1 pF
-     - holds ``vbn`` against the replica's switching
+     - 18 um x 18 um cap_cmim, 0.5 pF
+     - holds ``vbn`` against the replica's switching, and more would slow the bias path
+
+Delay matching
+~~~~~~~~~~~~~~
+
+The spread of ``t1 - t2`` from stage to stage sets the INL, and the plan budgets 2 ps a stage.
+Exploratory runs of a 32-stage line with the kit's mismatch models split the first cut's 4.5 ps
+by device group. The switching PMOS carried most of it, through the kit's 2 nm length spread,
+which does not shrink with area. We therefore made the stage fast rather than large: the fixed
+buffer's series device went from 1.8 um by 2.25 um to 4 um by 1 um (the same area, five times the
+drive at ``vdd``), the switches doubled in width, and the dummy loads on the inner nodes were
+removed. ``t2`` fell from 150 ps to 92 ps at tt in those runs, and the spread of ``t1 - t2`` to
+about 2.2 ps a stage (three seeds).
 
 Headroom of the starved buffer
 ------------------------------
 
 The starving NMOS must stay a current source while the output it pulls down falls to the
-switching threshold. At ss, -40 C and 1.08 V, with ``vbn`` from ``bias_mirror`` at the lock
-point (0.69 V), the starved pull-down current stays within 10% of its saturated value down to an
-output of 0.27 V, and at the threshold (0.54 V) it is 98.8% of it. That leaves 0.27 V of headroom
-below the threshold. These figures come from ``make headroom`` on the schematic, a DC sweep of
-the output of one ``buf_starved``. Its ``vctrl`` of 0.864 V is the lock point that ``tdc_noise``
-found at ss_cold before the buffers' inner nodes got their matching load, so the figures are
-estimates until the deck takes its lock point from a search.
+switching threshold. ``tdc_noise`` finds the lock point of an eight-stage chain by a secant on
+``vctrl`` through ``bias_mirror`` at each corner, and then sweeps the starved output of one
+``buf_starved`` held at that ``vbn``. ``headroom_v`` is the output voltage at which the pull-down
+current has fallen to 90% of its value at ``vdd``, and ``headroom_ratio`` the share left at
+``vdd/2``.
 
 Loop filter and bias
 --------------------
 
 The loop filter is one 5 pF ``cap_cmim`` on ``vctrl``. A pump pulse lasts about 1.5 ns at tt,
 so a gear-1 step (1.25 uA) moves ``vctrl`` by 0.37 mV, a gear-8 step by 3 mV and a gear-64 step
-by 24 mV. Near lock at tt, ``32 (t1 - t2)`` moved by about 4 ps per mV of ``vctrl`` in the loop run with
-the measurement line left out, made before the mirror went to 1:2, which about doubles it. The
-gear-1 step is then near 3 ps, well inside 2% of T (40 ps). The bias path from ``vctrl`` to
-``vbn`` is a degenerated NMOS (20 um, 600 Ohm), a 1:2 PMOS mirror and a diode of 16 starver
-units. The diode's gm near 2 mS against about 8 pF of starving gates and 1 pF of decoupling on
-``vbn`` keeps the lag within one decision.
+by 24 mV. In the exploratory DC runs of the bias path and line runs at fixed ``vbn``, the bias
+path gives about 0.3 mV of ``vbn`` per mV of ``vctrl`` near lock, and ``32 (t1 - t2)`` moves by
+about 16 ps per mV of ``vbn``, so a gear-1 step is about 2 ps at every corner. The bias path from ``vctrl`` to ``vbn`` is a degenerated NMOS, a 1:2 PMOS mirror and a
+diode of seven starver units. Between edges the starvers idle in triode, so their whole gate
+capacitance (about 5.5 pF for both lines) loads ``vbn``. ``tdc_bias_lag`` steps ``vctrl`` by
+5 mV just below the lowest lock point of any corner and holds the 63% time of ``vbn`` to 4 ns.
 
 Results
 -------

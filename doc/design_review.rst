@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working from the
-specification and the plan alone. A second review of the plan added three cases later. The
-table keeps each failing case, its severity, the fix taken into the design and the run or
-test that covers it. Where that run does not exist yet, the row says so.
+specification and the plan alone. A second review of the plan added three cases. The first
+cut was then read as a design review of its own, and the changed plan went to one more
+reviewer. The table keeps each failing case, its severity, the fix taken into the design and
+the run or test that covers it. Where that run does not exist yet, the row says so.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -17,46 +21,53 @@ test that covers it. Where that run does not exist yet, the row says so.
    * - The replica strobe came about 100 ps after the start edge, shorter than a flop setup,
        so every capture kept the reset level, the pump ran to the rail and the loop never locked.
      - serious
-     - The strobe is four ``buf_fixed`` past the start chain end (inside ``tdc_line``), so it
-       tracks the corner. The detector captures the stop-first output, whose reset level is
-       right when start came first.
-     - ``lock_time`` and ``lock_error`` in ``tdc_tran``, and the printed ``capture_margin_ps``.
-       Only the typical corner has been run so far.
+     - Each capture strobe is a chain of kit cells past its tap, sized from the arbiter's
+       decision delay plus the flop's setup. The detector captures the stop-first outputs,
+       whose reset level is right when start came first.
+     - ``capture_margin_ps`` in ``tdc_tran`` and the capture margins of ``tdc_dir``, at every
+       corner.
    * - The measurement strobe had the same short delay, so the last stages and ``q_end``
        could be read before they settled.
      - serious
-     - Both lines are the same ``tdc_line`` with the same strobe delay.
-     - The 2.3 ns conversion in ``tdc_tran`` must read overflow (``overflow_read``).
+     - The measurement line's strobe is the start chain end through the same kind of chain,
+       inside ``tdc_line``.
+     - The 2.3 ns conversion in ``tdc_tran`` must read overflow (``overflow_read``), and
+       ``capture_margin_meas_ps``.
    * - The bias path from ``vctrl`` to ``vbn`` added 13 to 29 ns of lag, several decisions,
        which the loop budget ignored.
      - serious
-     - The ``vbn`` diode is 16 starver units at about 350 uA at lock, so its gm is near 2 mS.
-     - ``bias_lag_ns`` printed by ``tdc_tran``, and ``lock_time``.
+     - The ``vbn`` diode is seven starver units with a gm of 2.5 to 4 mS at lock, and the
+       decoupling is 0.5 pF.
+     - ``tdc_bias_lag`` and its ``bias_lag`` row (at most 4 ns) at every corner, and
+       ``loop_delay_decisions`` in ``tdc_tran``.
    * - A fast gear of 8 slow steps could not acquire in time at the fast corner, and a 10 ps
        gear-1 step put the dither at the limit.
      - serious
      - Three pump gears of 64, 8 and 1 units (80, 10 and 1.25 uA) step down at each reversal.
-     - ``lock_time`` at every corner. The corner runs are not done yet.
+       A gear-1 step moves ``32 (t1 - t2)`` by about 2 ps.
+     - ``lock_time`` and ``lock_error`` at every corner.
    * - The main bench ended at a fixed time before it had read its intervals.
      - serious
      - A driver in d_cosim starts converting when ``locked`` rises and ends the run when done.
      - ``tdc_tran`` itself.
    * - The main bench's CPU time was underestimated.
      - serious
-     - The bench runs with trapezoidal integration and KLU (4 to 5 s of CPU for each
-       simulated ns at tt), and no planted fault reruns it.
-     - The CPU times recorded in the README.
+     - The bench runs with trapezoidal integration and KLU, no planted fault reruns it, and the
+       simulated time was cut (early release, bracketed bisection, 8 ns pulses).
+     - The CPU times recorded in the README from the CI run.
    * - A stopped clock held the pump on and kept ``locked`` high.
      - serious
-     - The pump opens for a self-timed one-shot (four ``sg13g2_dlygate4sd3_1``) after each
-       strobe, and every loss of lock goes to PRESET.
-     - Loss of lock and a stopped tick in the logic tests. The clock-stop run outside CI is
-       not done yet.
+     - The pump opens for a self-timed one-shot after each end capture, and every loss of lock
+       goes to PRESET.
+     - Loss of lock and a stopped tick in the logic tests. The clock-stop run of the whole
+       circuit outside CI is not done yet.
    * - One floor current could not keep the delay inside the detector range at both ends.
      - serious
-     - The floor (120 uA) keeps the lines running at any ``vctrl``. States beyond the detector
-       range end in a no-reversal exit to PRESET.
-     - The no-reversal cases in the logic tests. The recovery run from the floor is not done yet.
+     - The floor (168 uA, 336 uA after the mirror) holds ``32 (t1 - t2)`` below about 2.5 T at
+       every corner, so the loop cannot reach the 3 T and 4 T points at all. The detector
+       reads the right way from the preset to the floor.
+     - ``tdc_dir`` at every corner, which sweeps ``vctrl`` from the preset to the floor. The
+       recovery run of the whole circuit from the floor is not done yet.
    * - The sequencer had dead ends: PRESET waited for ``rst_n`` to rise, TRACK had no exit, and
        ``dir`` reached the clock domain unsynchronised.
      - serious
@@ -66,7 +77,7 @@ test that covers it. Where that run does not exist yet, the row says so.
    * - The 1 LSB reading budget was spent by quantization, dither, launch skew and bisection.
      - moderate
      - Launch skew is held small by two identical kit flops with matched dummy loads, and the
-       gear-1 step is about 3 ps of ``32 (t1 - t2)`` at tt.
+       gear-1 step is about 2 ps of ``32 (t1 - t2)``.
      - ``interval_error_lsb`` and ``launch_skew_ps`` in ``tdc_tran``.
    * - Power was not taken at 10 MHz, and the logic draws no power in d_cosim.
      - moderate
@@ -75,19 +86,105 @@ test that covers it. Where that run does not exist yet, the row says so.
    * - A pulse tick could be invisible to the clock domain at some phases, so the sequencer
        would hang in TRACK.
      - serious
-     - The phase detector toggles a flop at the end of each pump pulse, about 1.5 ns after
-       ``dir`` settles. The logic synchronises that level and counts either edge.
+     - The phase detector toggles a flop at the end of each pump pulse, after ``dir`` settles.
+       The logic synchronises that level and counts either edge.
      - The logic tests drive ``tick`` at eleven phases against ``clk``.
    * - Gear changes acted a decision late, so TRACK could start too far from lock and time out
        forever.
      - serious
-     - Three decisions are ignored for reversal counting after each gear change, and TRACK
-       leaves after 32 decisions without a reversal.
-     - The logic tests, and ``lock_time`` in ``tdc_tran``.
+     - Reversals are not counted for a loop delay's worth of decisions after each gear change,
+       and the TRACK and LOCKED limits follow from the loop delay (see finding 22 below).
+     - The logic tests with a delayed plant, and ``lock_time`` in ``tdc_tran``.
    * - Start could fall before the read-out had captured ``q``, and no row timed that capture.
      - moderate
-     - Start and stop must stay high at least 12 ns, which covers ``31 t1`` plus the strobe delay
-       at the slow corner with margin for the read-out. The driver in ``tdc_tran`` uses exactly
-       that high time.
-     - ``tdc_tran``. The flow constraint of ``q`` against the strobe is not built yet (the flow
-       itself is pending).
+     - Start and stop stay high 8 ns, which covers ``32 t1`` plus the strobe delay of the drawn
+       line at ss_hot (about 6.9 ns).
+     - ``transit`` row of the drawn line and ``capture_margin_meas_ps`` in ``tdc_tran``. The
+       flow constraint of ``q`` against the strobe is not built yet.
+
+Review of the first cut and of the changed plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The replica's end arbiter and strobe repeat every 2T, so the loop could lock at
+       ``32 (t1 - t2)`` = 3T and flag lock with a 187.5 ps LSB. The measurement paired end
+       edges with the wrong launch.
+     - serious
+     - The end capture is strobed from the stop chain end, a second capture reads stage 16 on
+       a strobe from the stop chain after stage 16, and ``dir`` is too slow when either reads
+       stop first. The floor holds ``32 (t1 - t2)`` below 3T at every corner. The sweep pairs
+       each end edge with its own launch.
+     - ``tdc_dir`` and its ``dir_sweep`` row at every corner. The run from the 3T point
+       (``make lock3t``) ran once at tt on the first-cut buffers and ended locked at T.
+   * - Interval figures came from the requested intervals, not from the edges at the pins.
+     - serious
+     - Each bisection point and interval is taken from the start and stop pin crossings at
+       vdd/2, with the requested value printed beside it.
+     - ``interval_error_lsb``, ``edge_ps`` and ``misplacement_ps`` in ``tdc_tran``, and tests
+       of the measurement code with misplaced edges.
+   * - Every ``tdc_tran`` run was void, because the Icarus shim of d_cosim printed time
+       reversals.
+     - serious
+     - The d_cosim delay (60 ps) is longer than the transient's maximum step (50 ps), which is
+       set explicitly.
+     - signoff, which voids a run with an ngspice error, at every corner.
+   * - The resolving time was about 11.5 ns at ss_hot, twice its budget, and CI took 82 minutes.
+     - serious
+     - Faster buffers (``t2`` of 82 ps at tt on the drawn line), 8 ns pulses, an earlier release
+       and a bracketed bisection.
+     - The ``transit`` row of the drawn line (at most 7.5 ns) and the CPU times in the README.
+   * - Stage mismatch was 4.5 ps a stage against 2 ps budgeted.
+     - serious
+     - Wider switches and a 4 um by 1 um starver. The spread came mostly from the length
+       variation of the 0.13 um PMOS, which does not shrink with width, so the stage was made
+       faster instead (see the design failures).
+     - ``inl`` and ``gain`` over 20 fixed-seed samples in ``tdc_mismatch``.
+   * - The loop settled about 1% short at ss_cold.
+     - moderate
+     - The end arbiter's decision offset enters the lock point as offset over T. It is
+       measured at every corner and printed, and the lock offset is printed beside the lock
+       error.
+     - ``arbiter_offset_ps`` in ``tdc_noise`` and ``lock_offset_pct`` in ``tdc_tran``.
+   * - Capture margins came out negative and were not explained.
+     - moderate
+     - The negative values were the supply ramp, the replica latch turning over after the stop
+       pulse ends, and ties resolving after the strobe. The margins now count only the output
+       that each strobe reads, for the decisions that it reads.
+     - ``capture_margin_ps`` and ``capture_margin_meas_ps`` in ``tdc_tran`` at every corner.
+   * - Datasheet figures had gone stale.
+     - minor
+     - The headroom figures come from ``tdc_noise`` at its own lock point, and every figure in
+       the documents names its run.
+     - ``headroom_v`` and ``headroom_ratio`` in ``tdc_noise`` at every corner.
+   * - An end capture strobed from the start chain is blind below 2T, so 2T became a stable
+       point.
+     - serious
+     - The end capture is strobed from the stop chain end.
+     - ``tdc_dir`` at every corner.
+   * - A 5.5 ns resolving time cannot be built.
+     - serious
+     - The budget is about 7 ns at ss_hot, and each strobe chain is sized from the arbiter
+       delay plus the flop setup.
+     - The ``transit`` row of the drawn line and the capture margins.
+   * - The loop delay sets TRACK's limit and the dither.
+     - serious
+     - The sequencer's blanking and its TRACK and LOCKED limits follow from a loop delay of 6
+       decisions, and the gear-1 step is about 2 ps.
+     - ``loop_delay_decisions`` and ``lock_error`` in ``tdc_tran``, and the logic tests with a
+       delayed plant.
+   * - A tap on one stage puts a step into both lines.
+     - moderate
+     - Every stage carries the same tap inverter on its stop node in both lines.
+     - Per-stage arrival times in ``tdc_mismatch`` (``inl``).
+   * - The CPU target did not follow from the simulated time.
+     - moderate
+     - The target is 35 CPU minutes a corner for ``tdc_tran``, CI within 50 minutes on 8 cores
+       and 200 CPU minutes in all.
+     - The CPU times recorded in the README from the CI run.
