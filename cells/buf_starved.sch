@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l20 lab=vss}
 T {switch, twice the first cut for stage matching} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 0 {name=MS2
 l=1u
-w=4u
+w=4.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 340 190 0 0 {name=l21 lab=s2}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 340 250 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l24 lab=vss}
-T {W L 4 um2 for 2 mV sigma Vt, W/L 4 locks at vbn 0.61 V at tt with gm/I 5.4} 280 270 0 0 0.2 0.2 {}
+T {out carries the arbiter too, so 4.15 um keeps falling edges about 5 ps a stage behind rising ones} 280 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C1 model=cparasitic C=1.2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l33 lab=mid}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l34 lab=vss}

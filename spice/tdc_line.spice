@@ -10,7 +10,7 @@ xd0b b_in b0 vdd vss buf_fixed
 xd0 a0 b0 nd0q nd0qb vdd vss arbiter
 xd0t b0 nd0tap vdd vss tap_inv
 
-* measuring stages, q31 and qb_end are the end decision, qb_mid the stage-16 one
+* measuring stages, q31 and qb_end are the end decision, qb_mid the stage-21 one
 xs1 a0 a1 b0 b1 q0 qb0 tap1 vbn vdd vss tdc_stage
 xs2 a1 a2 b1 b2 q1 qb1 tap2 vbn vdd vss tdc_stage
 xs3 a2 a3 b2 b3 q2 qb2 tap3 vbn vdd vss tdc_stage
@@ -26,12 +26,12 @@ xs12 a11 a12 b11 b12 q11 qb11 tap12 vbn vdd vss tdc_stage
 xs13 a12 a13 b12 b13 q12 qb12 tap13 vbn vdd vss tdc_stage
 xs14 a13 a14 b13 b14 q13 qb13 tap14 vbn vdd vss tdc_stage
 xs15 a14 a15 b14 b15 q14 qb14 tap15 vbn vdd vss tdc_stage
-xs16 a15 a16 b15 b16 q15 qb_mid tap16 vbn vdd vss tdc_stage
+xs16 a15 a16 b15 b16 q15 qb15 tap16 vbn vdd vss tdc_stage
 xs17 a16 a17 b16 b17 q16 qb16 tap17 vbn vdd vss tdc_stage
 xs18 a17 a18 b17 b18 q17 qb17 tap18 vbn vdd vss tdc_stage
 xs19 a18 a19 b18 b19 q18 qb18 tap19 vbn vdd vss tdc_stage
 xs20 a19 a20 b19 b20 q19 qb19 tap20 vbn vdd vss tdc_stage
-xs21 a20 a21 b20 b21 q20 qb20 tap21 vbn vdd vss tdc_stage
+xs21 a20 a21 b20 b21 q20 qb_mid tap21 vbn vdd vss tdc_stage
 xs22 a21 a22 b21 b22 q21 qb21 tap22 vbn vdd vss tdc_stage
 xs23 a22 a23 b22 b23 q22 qb22 tap23 vbn vdd vss tdc_stage
 xs24 a23 a24 b23 b24 q23 qb23 tap24 vbn vdd vss tdc_stage
@@ -54,14 +54,16 @@ xst3 st2 st3 vdd vss buf_fixed
 xst4 st3 st4 vdd vss buf_fixed
 xsb strobe st4 vdd vss sg13g2_buf_2
 
-* stop-chain strobes for the phase detector, one delay each on the taps of stages 32 and 16
+* stop-chain strobes for the phase detector, one delay each on the taps of stages 32 and 21
+* Stage 21 reads stop first from 32 T / 21 = 1.52 T, where the end decision still has its reset
+* window, and its own start pulse still covers its strobe at the preset.
 * Each delay covers the arbiter decision plus the kit flop setup (73 ps at ff, 112 ps at tt,
 * 188 ps at ss) with margin at ff. Kit delay cells track the flop across the corners: the
 * strobe comes 190 to 450 ps after the stop edge and 120 to 290 ps after the decision.
 xse1 se1 tap32 vdd vss sg13g2_inv_1
 xse2 se2 se1 vdd vss sg13g2_dlygate4sd1_1
 xse3 strobe_stop se2 vdd vss sg13g2_buf_2
-xsm1 sm1 tap16 vdd vss sg13g2_inv_1
+xsm1 sm1 tap21 vdd vss sg13g2_inv_1
 xsm2 sm2 sm1 vdd vss sg13g2_dlygate4sd1_1
 xsm3 strobe_mid sm2 vdd vss sg13g2_buf_2
 .ends tdc_line
