@@ -1,4 +1,4 @@
-Phase detector direction against 32(t1 - t2) of the replica, from the preset to 4.5 T
+Phase detector direction against 32(t1 - t2) of the replica, from the preset to the bias floor
 
 .include ../spice/tdc_stage.spice
 .include ../spice/tdc_line.spice
@@ -8,28 +8,14 @@ vss vss 0 0
 ibias vdd ibias 10u
 
 * vctrl schedule
-* The first three decisions run at vctrl = vdd, the preset. vctrl then falls so that d climbs
-* by about 0.25 T a decision up to 4.8 T, slowly enough that stage 16 and the line end see
-* nearly the same d. The bias curve moves a long way between corners, so each corner has
-* its own schedule, told apart by supply and temperature. The post script fails the run when
-* a band of d is left without a judged decision. pwl() in a B source extrapolates past its
-* last point, so each schedule ends on a flat segment.
-bvctrl vctrl_src 0 v = temper > 75 ? pwl(time, 0, {vdd}, 10n, {vdd},
-+ 13.69n, 0.607, 17.69n, 0.507, 21.69n, 0.459, 25.69n, 0.429, 29.69n, 0.405, 33.69n, 0.388, 37.69n, 0.373,
-+ 41.69n, 0.359, 45.69n, 0.344, 49.69n, 0.330, 53.69n, 0.318, 57.69n, 0.305, 61.69n, 0.293, 65.69n, 0.281,
-+ 69.69n, 0.270, 73.69n, 0.257, 77.69n, 0.239, 1u, 0.239)
-+ : {vdd} < 1.14 ? pwl(time, 0, {vdd}, 10n, {vdd},
-+ 17.44n, 0.920, 21.79n, 0.783, 26.09n, 0.717, 30.34n, 0.677, 34.59n, 0.647, 38.79n, 0.627, 42.99n, 0.610,
-+ 47.19n, 0.595, 51.44n, 0.578, 55.69n, 0.564, 59.94n, 0.550, 64.19n, 0.537, 68.44n, 0.527, 72.69n, 0.516,
-+ 76.94n, 0.506, 81.24n, 0.495, 85.74n, 0.452, 1u, 0.452)
-+ : {vdd} > 1.26 ? pwl(time, 0, {vdd}, 10n, {vdd},
-+ 15.44n, 0.751, 19.79n, 0.657, 24.09n, 0.604, 28.34n, 0.570, 32.59n, 0.542, 36.79n, 0.521, 40.99n, 0.504,
-+ 45.19n, 0.488, 49.44n, 0.469, 53.69n, 0.454, 57.94n, 0.438, 62.19n, 0.425, 66.44n, 0.413, 70.69n, 0.401,
-+ 74.94n, 0.389, 79.24n, 0.376, 83.74n, 0.358, 1u, 0.358)
-+ : pwl(time, 0, {vdd}, 10n, {vdd},
-+ 13.44n, 0.695, 17.44n, 0.587, 21.44n, 0.544, 25.44n, 0.515, 29.44n, 0.494, 33.44n, 0.479, 37.44n, 0.464,
-+ 41.44n, 0.451, 45.44n, 0.435, 49.44n, 0.423, 53.44n, 0.411, 57.44n, 0.399, 61.44n, 0.388, 65.44n, 0.377,
-+ 69.44n, 0.367, 73.44n, 0.358, 77.44n, 0.340, 1u, 0.340)
+* vctrl holds the preset (vdd) until a decision has crossed the line, falls quickly to 0.85 V,
+* where d is still below T at every corner, and then at 10 mV/ns (40 mV a decision) to 0.19 V.
+* At that rate d moves by at most about 0.2 T a decision, so stage 16 and the line end see
+* nearly the same d. Below that d is within 0.05 T of its floor value, so vctrl drops to 0
+* and holds there for the last two decisions. One schedule serves every corner, because the
+* lock points (0.45 to 0.73 V) and the knee into the floor all lie inside the slow part.
+* pwl() in a B source extrapolates past its last point, so the schedule ends on a flat segment.
+bvctrl vctrl_src 0 v = pwl(time, 0, {vdd}, 14n, {vdd}, 20n, 0.85, 86n, 0.19, 88n, 0, 1u, 0)
 rvctrl vctrl_src vctrl 10k
 xbias vctrl ibias vbn vdd vss bias_mirror
 

@@ -25,10 +25,19 @@ TIE = 10e-12
 # of 2T, where the stage-16 read changes.
 STEADY = 0.3
 
-# Every band of the detector's range must hold a judged decision, and the sweep must reach REACH T
-BANDS = ((None, 1.0), (1.0, 2.0), (2.0, 3.0), (3.0, 4.0))
+# Bands of d / T that need a judged decision: below T and T to 2T always, 2T to 4T when the
+# sweep reaches past 2T. Past JUDGED T the detector may read either way.
+BANDS = ((None, 1.0), (1.0, 2.0), (2.0, 4.0))
+ALWAYS = 2
 JUDGED = 4.0
-REACH = 4.5
+
+# vctrl within PRESET_V of vdd is the preset and below FLOOR_V the floor. A decision counts at
+# the floor when it is launched at least SETTLE after vctrl got there, which allows for the
+# bias lag (at most one decision).
+PRESET_V = 0.005
+FLOOR_V = 0.005
+SETTLE = 2 * 2e-9
+FLOOR_POINTS = 2
 GLITCH = 50e-12
 
 
@@ -175,15 +184,50 @@ def judged_at(reading, period=PERIOD, tie=TIE, judged=JUDGED):
             and reading.steady(period))
 
 
-def coverage_gaps(differences, period=PERIOD, bands=BANDS):
-    """The bands of d / T that hold no decision."""
+def coverage_gaps(differences, reached, period=PERIOD, bands=BANDS, always=ALWAYS):
+    """The bands of d / T that hold no decision.
+
+    The first always bands are needed in every sweep, the others only when the largest d that
+    the sweep reached lies above their lower end.
+    """
     ratio = np.asarray(differences, dtype=float) / period
     gaps = []
-    for low, high in bands:
+    for index, (low, high) in enumerate(bands):
+        if index >= always and reached <= low * period:
+            continue
         inside = ratio < high if low is None else (ratio >= low) & (ratio <= high)
         if not np.any(inside):
             gaps.append((low, high))
     return gaps
+
+
+def floor_start(time, control, floor=FLOOR_V):
+    """When vctrl got below floor for good, or None if it is above floor at the end of the run."""
+    above = np.flatnonzero(np.asarray(control) >= floor)
+    if above.size == 0:
+        return float(time[0])
+    if above[-1] == len(time) - 1:
+        return None
+    return float(time[above[-1] + 1])
+
+
+def floor_difference(read, time, control, supply, period=PERIOD):
+    """d at the floor, and the readings taken there.
+
+    Raises SweepError when the sweep does not start at the preset or ends before it has
+    FLOOR_POINTS decisions at the floor.
+    """
+    preset = supply - np.asarray(control) <= PRESET_V
+    if not preset[0] or not any(preset[np.searchsorted(time, r.decision.stop_end) - 1] for r in read):
+        raise SweepError("no decision was made at the preset (vctrl = vdd)")
+    reached = floor_start(time, control)
+    if reached is None:
+        raise SweepError(f"the sweep ends at vctrl = {control[-1]:.3f} V, before the floor")
+    at_floor = [r for r in read if r.decision.start >= reached + SETTLE]
+    if len(at_floor) < FLOOR_POINTS:
+        raise SweepError(f"the sweep ends {len(at_floor)} decisions after vctrl reached the floor, "
+                         f"short of {FLOOR_POINTS}")
+    return float(np.mean([r.difference for r in at_floor])), at_floor
 
 
 def decision_times(time, start, stop, outputs, threshold, strobes, late=PERIOD / 4):
@@ -252,16 +296,18 @@ def figures(waves, period=PERIOD, tie=TIE):
     read = readings(found, time, waves["v(dir)"], waves["v(dirb)"], waves["v(pulse)"], threshold, period)
     if len(read) < len(found) - 1:
         raise SweepError(f"{len(found) - len(read)} decisions opened no pump pulse")
+    if lost:
+        raise SweepError(f"the line lost {lost} launched edges")
     differences = [reading.difference for reading in read]
+    control = waves["v(vctrl)"]
+    supply = float(np.median(waves["v(vdd)"]))
+    d_floor, at_floor = floor_difference(read, time, control, supply, period)
     judged = [reading for reading in read if judged_at(reading, period, tie)]
-    gaps = coverage_gaps([reading.difference for reading in judged], period)
-    reach = f"it reached {min(differences) / period:.3f} to {max(differences) / period:.3f} T"
+    gaps = coverage_gaps([reading.difference for reading in judged], max(differences), period)
     if gaps:
+        reach = f"it reached {min(differences) / period:.3f} to {max(differences) / period:.3f} T"
         spans = ", ".join(f"{'' if low is None else low}-{high} T" for low, high in gaps)
         raise SweepError(f"the sweep left no judged decision in {spans} ({reach})")
-    if max(differences) < REACH * period:
-        cause = f", and the line lost {lost} launched edges after the last of them" if lost else ""
-        raise SweepError(f"the sweep stops short of {REACH} T ({reach}{cause})")
 
     strobe_stop = rising("v(strobe_stop)")
     strobe_mid = rising("v(strobe_mid)")
@@ -285,6 +331,8 @@ def figures(waves, period=PERIOD, tie=TIE):
                                   and reading.slow is not True for reading in read),
         "d_low_t": min(differences) / period,
         "d_high_t": max(differences) / period,
+        "d_floor_t": d_floor / period,
+        "floor_points": len(at_floor),
         "capture_margin_end_ps": end_margin * 1e12,
         "capture_margin_mid_ps": mid_margin * 1e12,
         "end_unreset_points": end_unreset,

@@ -21,8 +21,8 @@ PULSE_DELAY = 350 * PS
 PULSE_WIDTH = 1.5 * NS
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# one decision a step from 0.2 T to 4.6 T, none within the tie band of T
-SWEEP = [0.2, 0.5, 0.8, 1.1, 1.4, 1.8, 2.2, 2.6, 3.0, 3.3, 3.6, 3.9, 4.2, 4.6]
+# one decision a step from the preset at 0.2 T to the floor at 2.4 T, none within the tie band of T
+SWEEP = [0.2, 0.5, 0.8, 1.1, 1.4, 1.8, 2.2, 2.3, 2.5]
 
 
 def square(time, rises, width):
@@ -45,12 +45,14 @@ def levels(time, changes, initial):
     return wave
 
 
-def sweep_waves(ratios, slow=None, first=1 * NS, glitch=None, skew=None):
+def sweep_waves(ratios, slow=None, first=1 * NS, glitch=None, skew=None, floor_points=2, floor=0.0, preset=True):
     """Replica and detector waves for one decision per entry of ratios (d / T).
 
     slow gives dir at each decision (default: the right reading). glitch is the index of a
     decision whose dir flips back in the middle of its pump pulse. skew maps the index of a
-    decision to the share of T by which its stage-16 d exceeds its end d.
+    decision to the share of T by which its stage-16 d exceeds its end d. vctrl holds vdd over
+    the first decision unless preset is False, and falls to floor in time for the last
+    floor_points decisions.
     """
     ratios = [0.3] + list(ratios)
     if slow is None:
@@ -78,6 +80,10 @@ def sweep_waves(ratios, slow=None, first=1 * NS, glitch=None, skew=None):
     mid_settle = np.where(mid_stop_first, stop_mid, start_mid) + MID_DECISION
     pulse = strobe_stop + PULSE_DELAY
 
+    held = stop_end[1] + 0.1 * NS if preset else 0.0
+    reached = launches[-floor_points] - dir_sweep.SETTLE - 0.1 * NS if floor_points else end + 1 * NS
+    control = np.interp(time, [0, held, reached, end + 2 * NS], [VDD, VDD, floor, floor])
+
     changes = []
     for k, value in enumerate(slow):
         changes.append((strobe_stop[k] + DIR_DELAY, value))
@@ -87,7 +93,7 @@ def sweep_waves(ratios, slow=None, first=1 * NS, glitch=None, skew=None):
 
     columns = {
         "v(vdd)": np.full_like(time, VDD),
-        "v(vctrl)": np.linspace(VDD, 0.3, time.size),
+        "v(vctrl)": control,
         "v(a0)": square(time, launches, PERIOD),
         "v(a16)": square(time, start_mid, PERIOD),
         "v(a32)": square(time, start_end, PERIOD),
@@ -122,9 +128,11 @@ def test_right_readings_give_no_wrong_point_and_the_known_figures():
 
     assert values["dir_wrong_points"] == 0
     assert values["dir_tie_points"] == 0
-    assert values["dir_points"] == len([ratio for ratio in SWEEP if ratio <= 4])
+    assert values["dir_points"] == len(SWEEP)
     assert values["d_low_t"] == pytest.approx(0.2, abs=1e-3)
-    assert values["d_high_t"] == pytest.approx(4.6, abs=1e-3)
+    assert values["d_high_t"] == pytest.approx(2.5, abs=1e-3)
+    assert values["d_floor_t"] == pytest.approx(2.4, abs=1e-3)
+    assert values["floor_points"] == 2
     assert values["dir_unsteady_points"] == 0
     assert values["capture_margin_end_ps"] == pytest.approx((STROBE - END_DECISION) / PS, abs=1)
     assert values["capture_margin_mid_ps"] == pytest.approx((STROBE - MID_DECISION) / PS, abs=1)
@@ -167,8 +175,8 @@ def test_levels_that_differ_at_the_start_cannot_be_paired():
 
 
 def test_a_sweep_cut_short_by_a_lost_pulse_says_so():
-    # the line swallows the start pulses launched after the decision at 4.2 T
-    waves = sweep_waves(SWEEP[:-1] + [4.2, 4.2])
+    # the line swallows the start pulses launched after the floor decisions
+    waves = sweep_waves(SWEEP + [2.5, 2.5], floor_points=4)
     columns = dict(waves.columns)
     cut = waves.time > waves.time[-1] - 7 * NS
     columns["v(a32)"] = np.where(cut, 0.0, columns["v(a32)"])
@@ -178,7 +186,7 @@ def test_a_sweep_cut_short_by_a_lost_pulse_says_so():
 
 # Wrong readings
 
-@pytest.mark.parametrize("index", [1, 5, 9])
+@pytest.mark.parametrize("index", [1, 5, 8])
 def test_one_wrong_reading_is_counted_below_and_above_t(index):
     slow = [ratio > 1 for ratio in SWEEP]
     slow[index] = not slow[index]
@@ -186,11 +194,13 @@ def test_one_wrong_reading_is_counted_below_and_above_t(index):
 
 
 def test_reading_past_4t_is_reported_apart():
-    slow = [ratio > 1 for ratio in SWEEP]
+    ratios = SWEEP[:-2] + [2.8, 3.4, 4.0, 4.6, 4.6]
+    slow = [ratio > 1 for ratio in ratios]
     slow[-1] = False
-    values = dir_sweep.figures(sweep_waves(SWEEP, slow))
+    values = dir_sweep.figures(sweep_waves(ratios, slow))
     assert values["dir_wrong_points"] == 0
     assert values["dir_wrong_above_4t"] == 1
+    assert values["dir_points"] == len(ratios) - 2
 
 
 def test_a_tie_at_t_is_not_judged_either_way():
@@ -274,12 +284,42 @@ def test_the_decision_is_the_first_rise_after_reset_not_the_turnover():
 # Coverage and bad input
 
 def test_a_sweep_that_misses_a_band_fails():
-    # every decision from 3 T to 4 T moved in flight, so none is judged
-    unsteady = {index: -0.4 for index, ratio in enumerate(SWEEP) if 3 <= ratio <= 4}
-    with pytest.raises(SweepError, match="3.0-4.0"):
+    # every decision from T to 2T moved in flight, so none is judged
+    unsteady = {index: -0.4 for index, ratio in enumerate(SWEEP) if 1 <= ratio <= 2}
+    with pytest.raises(SweepError, match="1.0-2.0"):
         dir_sweep.figures(sweep_waves(SWEEP, skew=unsteady))
-    with pytest.raises(SweepError, match="short of 4.5"):
-        dir_sweep.figures(sweep_waves([ratio for ratio in SWEEP if ratio <= 4.3]))
+    unsteady = {index: -0.4 for index, ratio in enumerate(SWEEP) if ratio > 2}
+    with pytest.raises(SweepError, match="2.0-4.0"):
+        dir_sweep.figures(sweep_waves(SWEEP, skew=unsteady))
+    with pytest.raises(SweepError, match=r"in -1.0 T"):
+        dir_sweep.figures(sweep_waves([1.1, 1.2, 1.4, 1.6, 1.8, 1.9]))
+
+
+def test_a_floor_below_2t_needs_no_decision_past_2t():
+    values = dir_sweep.figures(sweep_waves([0.3, 0.6, 0.9, 1.2, 1.5, 1.6, 1.6]))
+    assert values["d_floor_t"] == pytest.approx(1.6, abs=1e-3)
+    assert values["dir_points"] == 7
+
+
+def test_a_sweep_that_ends_before_the_floor_fails():
+    with pytest.raises(SweepError, match="before the floor"):
+        dir_sweep.figures(sweep_waves(SWEEP, floor=0.2))
+    with pytest.raises(SweepError, match="1 decisions after"):
+        dir_sweep.figures(sweep_waves(SWEEP, floor_points=1))
+    with pytest.raises(SweepError, match="before the floor"):
+        dir_sweep.figures(sweep_waves(SWEEP, floor_points=0))
+
+
+def test_a_sweep_that_leaves_the_preset_too_soon_fails():
+    with pytest.raises(SweepError, match="preset"):
+        dir_sweep.figures(sweep_waves(SWEEP, preset=False))
+
+
+def test_the_floor_starts_where_vctrl_last_falls_below_it():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert dir_sweep.floor_start(time, [1.2, 0.5, 0.0, 0.0, 0.0]) == 2.0
+    assert dir_sweep.floor_start(time, [1.2, 0.0, 0.1, 0.0, 0.0]) == 3.0
+    assert dir_sweep.floor_start(time, [1.2, 0.5, 0.0, 0.0, 0.1]) is None
 
 
 def test_main_prints_the_figures(tmp_path, capsys):
