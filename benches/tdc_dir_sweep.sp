@@ -10,7 +10,7 @@ ibias vdd ibias 10u
 * vctrl schedule
 * vctrl holds the preset (vdd) until a decision has crossed the line, falls quickly to 0.85 V,
 * where d is still below T at every corner, and then at 10 mV/ns (40 mV a decision) to 0.19 V.
-* At that rate d moves by at most about 0.2 T a decision, so stage 16 and the line end see
+* At that rate d moves by at most about 0.2 T a decision, so stage 21 and the line end see
 * nearly the same d. Below that d is within 0.05 T of its floor value, so vctrl drops to 0
 * and holds there for the last two decisions. One schedule serves every corner, because the
 * lock points (0.45 to 0.73 V) and the knee into the floor all lie inside the slow part.
@@ -26,8 +26,8 @@ xbc clk_i clk vdd vss sg13g2_buf_4
 
 * replica launch, line and phase detector, wired as in tdc_core
 xlaunch clk_i a_in b_in vdd vss replica_launch
-xrep a_in b_in r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 q_mid
-+ r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 q_end qb_end qb_mid strobe
+xrep a_in b_in r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
++ r16 r17 r18 r19 q_mid r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 q_end qb_end qb_mid strobe
 + strobe_stop strobe_mid vbn vdd vss tdc_line
 xpd strobe_stop strobe_mid qb_end qb_mid dir dirb pulse tick vdd vss phase_detector
 
@@ -38,12 +38,12 @@ cpulse pulse 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(vctrl) v(xrep.a0) v(xrep.a16) v(xrep.a32) v(xrep.b0) v(xrep.b16) v(xrep.b32)
+save v(vdd) v(vctrl) v(xrep.a0) v(xrep.a21) v(xrep.a32) v(xrep.b0) v(xrep.b21) v(xrep.b32)
 + v(q_end) v(qb_end) v(q_mid) v(qb_mid) v(strobe_stop) v(strobe_mid) v(dir) v(dirb) v(pulse)
 tran 20p 110n 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt v(vdd) v(vctrl) v(xrep.a0) v(xrep.a16) v(xrep.a32) v(xrep.b0) v(xrep.b16) v(xrep.b32)
+wrdata sweep.txt v(vdd) v(vctrl) v(xrep.a0) v(xrep.a21) v(xrep.a32) v(xrep.b0) v(xrep.b21) v(xrep.b32)
 + v(q_end) v(qb_end) v(q_mid) v(qb_mid) v(strobe_stop) v(strobe_mid) v(dir) v(dirb) v(pulse)
 .endc
 .end

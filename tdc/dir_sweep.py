@@ -11,7 +11,7 @@ from tdc.waves import WaveformError, read_wrdata
 
 DATA = "sweep.txt"
 NAMES = (
-    "v(vdd)", "v(vctrl)", "v(a0)", "v(a16)", "v(a32)", "v(b0)", "v(b16)", "v(b32)",
+    "v(vdd)", "v(vctrl)", "v(a0)", "v(a21)", "v(a32)", "v(b0)", "v(b21)", "v(b32)",
     "v(q_end)", "v(qb_end)", "v(q_mid)", "v(qb_mid)", "v(strobe_stop)", "v(strobe_mid)",
     "v(dir)", "v(dirb)", "v(pulse)",
 )
@@ -20,9 +20,14 @@ NAMES = (
 # offset move the decision by a few ps.
 TIE = 10e-12
 
-# A decision whose edges flew while vctrl moved sees one d at stage 16 and another at the
-# end. It is judged only when the two agree within this share of T and lie on the same side
-# of 2T, where the stage-16 read changes.
+# The middle capture reads stage MID_STAGE, which sees MID_STAGE / 32 of d, so it turns to
+# stop first at HANDOVER T.
+MID_STAGE = 21
+HANDOVER = 32 / MID_STAGE
+
+# A decision whose edges flew while vctrl moved sees one d at the middle stage and another at
+# the end. It is judged only when the two agree within this share of T and lie on the same
+# side of HANDOVER T, where the middle read changes.
 STEADY = 0.3
 
 # Bands of d / T that need a judged decision: below T and T to 2T always, 2T to 4T when the
@@ -88,7 +93,7 @@ def paired_delays(launches, arrivals, first_high_in, first_high_out, period=PERI
 def decisions(start, start_mid, start_end, stop, stop_mid, stop_end, levels, period=PERIOD, end=None):
     """One decision per start launch whose stop launch follows a period later and whose edges all arrived.
 
-    levels holds the starting level (True for high) of a0, a16, a32, b0, b16 and b32, and end
+    levels holds the starting level (True for high) of a0, a21, a32, b0, b21 and b32, and end
     the end of the run. Also returns how many edges the chains lost at the end of the run.
     """
     start = np.asarray(start, dtype=float)
@@ -107,7 +112,7 @@ def decisions(start, start_mid, start_end, stop, stop_mid, stop_end, levels, per
         if not (np.isfinite(start_delay[k]) and np.isfinite(stop_delay[j])):
             continue
         found.append(Decision(float(launch), float(start_delay[k] - stop_delay[j]),
-                              float(2 * (start_mid_delay[k] - stop_mid_delay[j])),
+                              float(32 / MID_STAGE * (start_mid_delay[k] - stop_mid_delay[j])),
                               float(stop[j] + stop_delay[j]), float(stop[j] + stop_mid_delay[j])))
     return found, start_lost + stop_lost + stop_mid_lost + start_mid_lost
 
@@ -135,7 +140,8 @@ class Reading:
 
     def steady(self, period=PERIOD):
         mid = self.difference if self.mid_difference is None else self.mid_difference
-        return abs(mid - self.difference) <= STEADY * period and (mid > 2 * period) == (self.difference > 2 * period)
+        return (abs(mid - self.difference) <= STEADY * period
+                and (mid > HANDOVER * period) == (self.difference > HANDOVER * period))
 
 
 def readings(found, time, direction, complement, pulse, threshold, period=PERIOD):
@@ -285,7 +291,7 @@ def figures(waves, period=PERIOD, tie=TIE):
     def rising(name):
         return crossings(time, waves[name], threshold, "rise", GLITCH)
 
-    nodes = ("v(a0)", "v(a16)", "v(a32)", "v(b0)", "v(b16)", "v(b32)")
+    nodes = ("v(a0)", "v(a21)", "v(a32)", "v(b0)", "v(b21)", "v(b32)")
     levels = [bool(waves[name][0] > threshold) for name in nodes]
     found, lost = decisions(*(rising(name) for name in nodes), levels, period, waves.stop)
     # the first decision runs on the line and latch states of the operating point
@@ -313,7 +319,7 @@ def figures(waves, period=PERIOD, tie=TIE):
     strobe_mid = rising("v(strobe_mid)")
     end_decided = decision_times(time, waves["v(a32)"], waves["v(b32)"], (waves["v(q_end)"], waves["v(qb_end)"]),
                                  threshold, strobe_stop, period / 4)
-    mid_decided = decision_times(time, waves["v(a16)"], waves["v(b16)"], (waves["v(q_mid)"], waves["v(qb_mid)"]),
+    mid_decided = decision_times(time, waves["v(a21)"], waves["v(b21)"], (waves["v(q_mid)"], waves["v(qb_mid)"]),
                                  threshold, strobe_mid, period / 4)
     end_margin, end_delay, end_unreset = worst_margin(strobe_stop, end_decided,
                                          [(r.decision.stop_end, r.difference) for r in judged], period, tie, period)

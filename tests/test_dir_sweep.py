@@ -50,7 +50,7 @@ def sweep_waves(ratios, slow=None, first=1 * NS, glitch=None, skew=None, floor_p
 
     slow gives dir at each decision (default: the right reading). glitch is the index of a
     decision whose dir flips back in the middle of its pump pulse. skew maps the index of a
-    decision to the share of T by which its stage-16 d exceeds its end d. vctrl holds vdd over
+    decision to the share of T by which its middle-stage d exceeds its end d. vctrl holds vdd over
     the first decision unless preset is False, and falls to floor in time for the last
     floor_points decisions.
     """
@@ -68,14 +68,15 @@ def sweep_waves(ratios, slow=None, first=1 * NS, glitch=None, skew=None, floor_p
     mid_extra = np.zeros(len(ratios))
     for index, share in (skew or {}).items():
         mid_extra[index + 1] = share * PERIOD
-    start_mid = launches + (STOP_DELAY + difference + mid_extra) / 2
+    share = dir_sweep.MID_STAGE / 32
+    start_mid = launches + (STOP_DELAY + difference + mid_extra) * share
     stop_end = stop + STOP_DELAY
-    stop_mid = stop + STOP_DELAY / 2
+    stop_mid = stop + STOP_DELAY * share
     strobe_stop = stop_end + STROBE
     strobe_mid = stop_mid + STROBE
 
     stop_first = difference > PERIOD
-    mid_stop_first = difference > 2 * PERIOD
+    mid_stop_first = difference > dir_sweep.HANDOVER * PERIOD
     end_settle = np.where(stop_first, stop_end, start_end) + END_DECISION
     mid_settle = np.where(mid_stop_first, stop_mid, start_mid) + MID_DECISION
     pulse = strobe_stop + PULSE_DELAY
@@ -95,10 +96,10 @@ def sweep_waves(ratios, slow=None, first=1 * NS, glitch=None, skew=None, floor_p
         "v(vdd)": np.full_like(time, VDD),
         "v(vctrl)": control,
         "v(a0)": square(time, launches, PERIOD),
-        "v(a16)": square(time, start_mid, PERIOD),
+        "v(a21)": square(time, start_mid, PERIOD),
         "v(a32)": square(time, start_end, PERIOD),
         "v(b0)": square(time, stop, PERIOD),
-        "v(b16)": square(time, stop_mid, PERIOD),
+        "v(b21)": square(time, stop_mid, PERIOD),
         "v(b32)": square(time, stop_end, PERIOD),
         "v(q_end)": square(time, end_settle[~stop_first], 500 * PS),
         "v(qb_end)": square(time, end_settle[stop_first], 500 * PS),
@@ -214,15 +215,16 @@ def test_a_tie_at_t_is_not_judged_either_way():
 
 def test_a_decision_whose_d_moved_in_flight_is_not_judged():
     slow = [ratio > 1 for ratio in SWEEP]
-    slow[6] = False
-    # 2.2 T at the end and 1.9 T at stage 16
-    values = dir_sweep.figures(sweep_waves(SWEEP, slow, skew={6: -0.3}))
+    slow[5] = False
+    # 1.8 T at the end and 1.5 T at the middle stage, either side of the handover at 1.52 T
+    values = dir_sweep.figures(sweep_waves(SWEEP, slow, skew={5: -0.3}))
     assert values["dir_wrong_points"] == 0
     assert values["dir_unsteady_points"] == 1
-    assert dir_sweep.figures(sweep_waves(SWEEP, slow, skew={6: -0.15}))["dir_wrong_points"] == 1
-    slow[7] = False
-    # 2.6 T at the end and 2.2 T at stage 16
-    assert dir_sweep.figures(sweep_waves(SWEEP, slow, skew={6: -0.3, 7: -0.4}))["dir_unsteady_points"] == 2
+    # 1.8 T and 1.65 T, steady, so the wrong reading counts
+    assert dir_sweep.figures(sweep_waves(SWEEP, slow, skew={5: -0.15}))["dir_wrong_points"] == 1
+    slow[6] = False
+    # 2.2 T at the end and 1.8 T at the middle stage, too far apart
+    assert dir_sweep.figures(sweep_waves(SWEEP, slow, skew={5: -0.3, 6: -0.4}))["dir_unsteady_points"] == 2
 
 
 def test_dir_that_moves_under_the_pump_pulse_is_wrong():
