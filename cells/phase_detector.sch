@@ -27,15 +27,15 @@ C {devices/lab_pin.sym} 230 0 0 0 {name=l7 lab=qb_mid}
 C {devices/lab_pin.sym} 230 20 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 410 -20 0 0 {name=l9 lab=mid_stop}
 C {devices/lab_pin.sym} 410 0 0 0 {name=l10 lab=mid_start}
-T {stage-16 capture, stop first from 2T to near 4T} 280 50 0 0 0.2 0.2 {}
+T {stage-21 capture, stop first from 1.52 T up past the bias floor} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 640 0 0 0 {name=XFH VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 550 -20 0 0 {name=l11 lab=strobe_stop}
 C {devices/lab_pin.sym} 550 0 0 0 {name=l12 lab=mid_stop}
 C {devices/lab_pin.sym} 550 20 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 730 -20 0 0 {name=l14 lab=mid_held}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l15 lab=mid_heldb}
-T {retimes the stage-16 read to the end capture. At the slow corners the next stage-16 read
-comes 2T - 16 t2 after the end capture, inside the pump pulse, so dir would change under it} 600 50 0 0 0.2 0.2 {}
+T {retimes the stage-21 read to the end capture. The next stage-21 read comes 2T - 11 t2
+after the end capture, and dir must not change under the pump pulse} 600 50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 960 0 0 0 {name=XOR VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 900 -20 0 0 {name=l16 lab=end_stop}
 C {devices/lab_pin.sym} 900 20 0 0 {name=l17 lab=mid_held}
