@@ -6,6 +6,7 @@ set switch_w 2.0
 set switch_nf 1
 set inv_l 0.13
 set starve_w 4.0
+set starve2_w 4.15
 set starve_l 1.0
 set starve_nf 1
 set nand_wp 0.6
@@ -19,6 +20,7 @@ set gate_l 0.13
 # row
 set stages 32
 set strobe_buffers 4
+set mid_stage 21
 
 # size overrides, as "name value ..." in the environment
 if {[info exists env(TDC_LAYOUT_SIZES)]} {
@@ -222,7 +224,7 @@ proc column {x pmos nmos gate {jog right}} {
 # second inverter to the next half's first inverter crosses only the NAND pairs and the tap. The
 # inverters' PMOS take the switches' finger count, so that their strips line up.
 proc buffer_columns {which in out prefix switch_gate} {
-    global inv_wp switch_w switch_nf inv_l starve_w starve_l starve_nf
+    global inv_wp switch_w switch_nf inv_l starve_w starve2_w starve_l starve_nf
     # with an odd finger count the switch source is its last strip, beside the starver's drain
     set link [expr {$switch_nf % 2 ? "~" : ""}]
     set mid ${prefix}mid
@@ -231,6 +233,7 @@ proc buffer_columns {which in out prefix switch_gate} {
     set wp [expr {$inv_wp / $switch_nf}]
     set wn [expr {$switch_w / $switch_nf}]
     set ws [expr {$starve_w / $starve_nf}]
+    set ws2 [expr {$starve2_w / $starve_nf}]
     if {$which eq "first"} {
         return [list \
             [list [list $wp $inv_l $switch_nf 0 $mid vdd] [list $wn $inv_l $switch_nf 0 $mid $s1] $in] \
@@ -238,7 +241,7 @@ proc buffer_columns {which in out prefix switch_gate} {
     }
     # second half flipped, drain on the right towards the chain
     return [list \
-        [list "" [list $ws $starve_l $starve_nf 1 $s2 vss] $switch_gate left] \
+        [list "" [list $ws2 $starve_l $starve_nf 1 $s2 vss] $switch_gate left] \
         [list [list $wp $inv_l $switch_nf 1 $out vdd] [list $wn $inv_l $switch_nf 1 $out $s2] $mid left]]
 }
 
@@ -469,8 +472,8 @@ proc channel {width inner_fixed outer_fixed} {
 # twice: once to count its tracks, then for real.
 proc plan {tracks} {
     global geometry rail_w track_pitch
-    global switch_w switch_nf inv_wp starve_w starve_nf nand_wn nand_wp out_wn out_wp tap_wn tap_wp
-    set wn [expr {max($switch_w / $switch_nf, $starve_w / $starve_nf, $nand_wn, $out_wn, $tap_wn)}]
+    global switch_w switch_nf inv_wp starve_w starve2_w starve_nf nand_wn nand_wp out_wn out_wp tap_wn tap_wp
+    set wn [expr {max($switch_w / $switch_nf, $starve_w / $starve_nf, $starve2_w / $starve_nf, $nand_wn, $out_wn, $tap_wn)}]
     set wp [expr {max($inv_wp / $switch_nf, $nand_wp, $out_wp, $tap_wp)}]
     # each row is at least as tall as the tracks over it
     set wn [expr {max($wn, 0.6 + ($::outer_tracks - 1) * $track_pitch)}]
@@ -677,9 +680,9 @@ identify xtail
 set line_width [expr {$x + $width(tdc_tail)}]
 
 # Stop-chain strobes: an inverter, a delay cell and a buffer from the kit above the stop half
-# of stages 16 and 32, on a vss rail joined to the stage's, fed from the tap's drop. Their vdd comes down
-# on Metal5 to the stage's centre rail over the next stage's first starver, where no
-# Metal2 crosses the rail.
+# of the mid stage and the last stage, on a vss rail joined to the stage's, fed from the
+# tap's drop. Their vdd comes down on Metal5 to the stage's centre rail over the next
+# stage's first starver, where no Metal2 crosses the rail.
 proc via1_narrow {x y} {
     rect metal1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
@@ -736,7 +739,7 @@ proc strobe_chain {stage name} {
     rect metal5 [expr {$xs - 0.15}] $geometry(vdd_rail) [expr {$xs + 0.15}] [expr {$y0 + 3.78}]
     return [list [expr {$x0 + 5.28 + 1.1}] [expr {$y0 + 1.5}]]
 }
-set mid_strobe [strobe_chain [expr {$stages / 2}] sm]
+set mid_strobe [strobe_chain $mid_stage sm]
 set stop_strobe [strobe_chain $stages se]
 
 # ports in the schematic's order, those of the stop half upside down
@@ -754,7 +757,7 @@ for {set k 1} {$k <= $stages} {incr k} {
     track_port q[expr {$k - 1}] tdc_start q $stage_x($k) [incr index]
 }
 track_port qb_end tdc_stop qb $stage_x($stages) [incr index]
-track_port qb_mid tdc_stop qb $stage_x([expr {$stages / 2}]) [incr index]
+track_port qb_mid tdc_stop qb $stage_x($mid_stage) [incr index]
 cell_port strobe metal1 [expr {$tail_x + $kit_x + 1.1}] [expr {$kit_y + 1.5}] [incr index] signal
 cell_port strobe_stop metal1 {*}$stop_strobe [incr index] signal
 cell_port strobe_mid metal1 {*}$mid_strobe [incr index] signal
