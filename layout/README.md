@@ -39,36 +39,40 @@ stop half drops its tap output in Metal2 to the line's top edge.
 The row is an input dummy (the start half with its switches on vdd), 32 stages, an output
 dummy stage and the row end (the four strobe buffers and `sg13g2_buf_2` of the measurement
 strobe). The two stop-chain strobes (`sg13g2_inv_1`, `sg13g2_dlygate4sd1_1` and
-`sg13g2_buf_2`) sit above the stop halves of stages 16 and 32, on a vss rail joined to the
+`sg13g2_buf_2`) sit above the stop halves of stages 21 and 32, on a vss rail joined to the
 line's. Each takes its stage's tap drop, and gets vdd over Metal5 from the stage's centre
-rail, where it crosses the next stage's first starver.
+rail, where it crosses the next stage's first starver. The mid stage is set by `mid_stage`,
+which also places the `qb_mid` port.
 
 Every width, length and finger count is a variable at the top of the script, and every
-position is computed from them, including the heights of the rows and the channel. `make
-layout-alt` draws a second size set (switches, inverter PMOS and starvers in two fingers)
-into build/layout_alt, which is checked with
+position is computed from them, including the heights of the rows and the channel. The
+starver under the first inverter (`starve_w`, 4 um) and the one under the second inverter
+(`starve2_w`, 4.15 um) have their own widths, and the NMOS row is as tall as the wider one.
+`make layout-alt` draws a second size set (switches, inverter PMOS and starvers in two
+fingers) into build/layout_alt, which is checked with
 `signoff run signoff/tdc_line.toml -D layout_dir=build/layout_alt --only drc,lvs`.
 
 ## Results
 
-The line is 646.9 um by 20.4 um, 25.1 um over the stop-chain strobe cells (16,232 um2 in its
-bounding box), and a stage is 17.9 um wide. DRC takes 15 to 19 s, LVS 6 to 7 s and
-extraction 7 s. The transit bench takes 94 s of CPU at tt, 126 s at ss_hot, 127 s at ss_cold
-and 102 s at ff_cold.
+The line is 646.9 um by 20.7 um, 25.4 um over the stop-chain strobe cells (16,426 um2 in its
+bounding box), and a stage is 17.9 um wide. DRC takes 15 to 19 s, LVS 5 to 7 s and
+extraction 5 to 7 s. The transit bench takes 88 s of CPU at tt, 118 s at ss_hot, 130 s at
+ss_cold and 107 s at ff_cold.
 
 Extraction puts this wiring on each node of a measuring stage (Magic, capacitance only, to
-ground and to other nets together):
+ground and to other nets together, in parentheses on stages 21 and 32 under the strobe
+cells):
 
 | Node | Wiring (fF) |
 |---|---|
 | start chain node (`a1` to `a32`) | 3.66 |
-| stop chain node (`b1` to `b32`) | 3.86 |
+| stop chain node (`b1` to `b32`) | 3.85 (3.87) |
 | inner node of `buf_starved` | 3.13 |
-| inner node of `buf_fixed` | 3.17 |
-| starver drain (`s1`, `s2`) | 0.85 |
+| inner node of `buf_fixed` | 3.16 |
+| starver drain (`s1`, `s2`) | 0.84 to 0.86 |
 | latch nodes `na`, `nb` | 5.51, 5.56 |
 | arbiter outputs `q`, `qb` | 0.66, 0.79 |
-| tap output (stages 16 and 32) | 1.17 (1.79) |
+| tap output | 1.18 (1.80) |
 
 The stop chain node carries 0.2 fF more than the start chain node, most of it the tap
 inverter's own gate-to-output coupling. About a third of each chain node is coupling to the
@@ -83,14 +87,21 @@ tdc_line_transit --schematic --corner NAME`:
 | Corner | Lock `vbn` (V) | t1 (ps) | t2 (ps) | Transit 32 t1 (ns) | Schematic: `vbn`, t1, t2, transit |
 |---|---|---|---|---|---|
 | tt | 0.594 | 144.9 | 82.3 | 4.64 | 0.601, 148.9, 86.4, 4.76 |
-| ss_hot | 0.618 | 201.4 | 138.9 | 6.45 | 0.621, 205.6, 143.1, 6.58 |
+| ss_hot | 0.618 | 201.4 | 138.9 | 6.44 | 0.621, 205.6, 143.1, 6.58 |
 | ss_cold | 0.633 | 183.0 | 120.5 | 5.86 | 0.635, 186.5, 124.0, 5.97 |
-| ff_cold | 0.558 | 115.0 | 52.5 | 3.68 | 0.569, 118.5, 56.1, 3.79 |
+| ff_cold | 0.558 | 114.9 | 52.4 | 3.68 | 0.569, 118.5, 56.1, 3.79 |
 
-The transit row (at most 7.5 ns at every corner) is met with 1.05 ns to spare at ss_hot.
+The transit row (at most 7.5 ns at every corner) is met with 1.06 ns to spare at ss_hot.
 The extracted line is faster than its schematic at every corner (t1 by 2 to 3%, t2 by 3 to
-7%), although its wiring is three times the schematic's wire load. The kit's MOS model adds its own overlap
-fringe when pre_layout=1 (the schematic) and leaves it to the extraction when pre_layout=0,
-so the schematic's 1.2 fF already stands for more than 1.2 fF of drawn wire.
+7%), although its wiring is three times the schematic's wire load. The kit's MOS model adds
+its own overlap fringe when pre_layout=1 (the schematic) and leaves it to the extraction
+when pre_layout=0, so the schematic's 1.2 fF already stands for more than 1.2 fF of drawn
+wire.
+
+The bench times rising edges only. A rising chain node is pulled up by the second inverter's
+PMOS after the inner node has fallen through the first starver, so the second starver is
+not in the path of these edges, and widening it from 4 um to 4.15 um left the figures above
+unchanged to within their last digit. It sets the falling edges, which this bench does not
+measure.
 
 ![Both ends of the drawn line](../doc/tdc_line_layout.png)
