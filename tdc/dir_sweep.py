@@ -324,7 +324,7 @@ def figures(waves, period=PERIOD, tie=TIE):
     end_margin, end_delay, end_unreset = worst_margin(strobe_stop, end_decided,
                                          [(r.decision.stop_end, r.difference) for r in judged], period, tie, period)
     mid_margin, mid_delay, mid_unreset = worst_margin(strobe_mid, mid_decided,
-                                         [(r.decision.stop_mid, r.mid_difference) for r in judged], 2 * period, 2 * tie, period)
+                                         [(r.decision.stop_mid, r.mid_difference) for r in judged], HANDOVER * period, 2 * tie, period)
     leads = np.array([reading.lead for reading in read])
     leads = leads[np.isfinite(leads)]
 
