@@ -103,7 +103,7 @@ check: test signoff
 
 # shortest benches at the corner crossings, outside CI
 CROSSINGS := ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := tdc_noise tdc_bias_lag
+CROSSING_BENCHES := tdc_noise tdc_bias_lag tdc_dir
 crossings: all layout
 	@mkdir -p build
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
