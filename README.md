@@ -9,23 +9,25 @@ CMOS Time-to-Digital Converter Utilizing a Vernier Delay Line" (sections II.A an
 32 stages. All devices are 1.2 V sg13_lv.
 
 ```
- start --[buf]--> +------------- tdc_line (measurement) --------------+ q[31:0], strobe
- stop  --[buf]--> | 32 x tdc_stage = buf_starved + buf_fixed + arbiter | --------> tdc_readout --> code, overflow, valid
-                  +--------------------------^--------------------------+
-                                             | vbn (shared by both lines)
- clk --[buf]--> replica_launch --a,b--> tdc_line (replica) --qb_end, strobe--> phase_detector --dir, pulse--> charge_pump
-                                             ^                                     | dir, tick              | vctrl (5 pF)
-                                             +------------ bias_mirror <-----------+------------------------+
-                                                                                   v
-                                           tdc_sequencer (preset, cp_en, gear) ---> locked
+ start --[buf]--> +------------- tdc_line (measurement, drawn) ------------------+ q[31:0], strobe
+ stop  --[buf]--> | 32 x tdc_stage = buf_starved + buf_fixed + arbiter + tap_inv | ------> tdc_readout --> code, overflow, valid
+                  +------------------------------^-------------------------------+
+                                                 | vbn (shared by both lines)
+ clk --[buf]--> replica_launch --a,b--> tdc_line (replica) --qb_end, qb_mid, strobes--> phase_detector --dir, pulse--> charge_pump
+                                                 ^                                            | dir, tick              | vctrl (5 pF)
+                                                 +------------ bias_mirror <------------------+------------------------+
+                                                                                              v
+                                                tdc_sequencer (preset, cp_en, gear) ---> locked
 ```
 
 The start edge runs through 32 current-starved buffers (delay t1) and the stop edge through
 32 fixed buffers (delay t2). A cross-coupled NAND arbiter in each stage records whether the stop
 edge has overtaken the start edge, and the number of stages where it has not is the code. A
 replica line carries one clock edge on its start chain and the edge one period later on its
-stop chain. Its end arbiter is the bang-bang phase detector of the loop, which pumps `vctrl`
-and, through `bias_mirror`, sets the starving current of both lines.
+stop chain. The phase detector reads the replica's end arbiter on a strobe from the stop chain
+end, and its stage-21 arbiter on a strobe from the stop chain after stage 21, and pumps `vctrl`
+up when either reads stop first. Through `bias_mirror`, `vctrl` sets the starving current of
+both lines. The line is drawn in Magic, and the main benches simulate the extracted layout.
 
 ## Results
 
@@ -69,7 +71,7 @@ judges the drawn line, and every part that is not built yet. The verdict is SIGN
 |---|---|---|
 | clk | in | 500 MHz reference, 50% duty |
 | rst_n | in | asynchronous reset; low presets the loop and blanks codes |
-| start, stop | in | rising edges bound the interval; both stay high at least 12 ns and return low before the next conversion |
+| start, stop | in | rising edges bound the interval; both stay high at least 8 ns and return low before the next conversion |
 | ibias | in | 10 uA reference current into the block |
 | code[4:0] | out | interval in LSB, valid after lock |
 | overflow | out | interval beyond the line |
@@ -81,13 +83,15 @@ judges the drawn line, and every part that is not built yet. The verdict is SIGN
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells: buf_starved, buf_fixed, arbiter, replica_launch, phase_detector, charge_pump, bias_mirror |
+| cells/ | xschem leaf cells: buf_starved, buf_fixed, arbiter, tap_inv, replica_launch, phase_detector, charge_pump, bias_mirror |
 | spice/ | hand-written levels above them: tdc_stage, tdc_line, tdc_core |
+| layout/ | Magic Tcl script that draws tdc_line from kit devices and kit cells |
 | rtl/ | tdc_sequencer, tdc_readout and tdc_ctrl in SystemVerilog |
 | benches/ | ngspice benches, the d_cosim driver and the bench scripts |
 | tdc/ | Python measurement code that turns simulator output into figures |
 | tests/ | pytest tests, Icarus benches of the logic, and test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (tdc.toml for the whole IP, tdc_line.toml for the drawn line), the locked limits and the list of open items |
+| crossings/ | configuration of the corner crossings, run outside CI by `make crossings` |
 | doc/ | datasheet, design review, design failures |
 
 ## Sign-off
@@ -100,12 +104,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 
 ## Getting started
 
-The machine image provides ngspice, xschem, Icarus Verilog, signoff and the IHP SG13G2 PDK
+The machine image provides ngspice, xschem, Icarus Verilog, Magic, KLayout, Netgen, signoff and the IHP SG13G2 PDK
 under `$PDK_ROOT`. Python packages are listed in requirements.txt.
 
 Run the main bench at the typical corner:
 
-    make all && signoff sim signoff/tdc.toml tdc_tran --corner tt
+    make all layout && signoff sim signoff/tdc.toml tdc_tran --corner tt
 
 Build everything, run the tests and the whole sign-off (the command that CI runs):
 
