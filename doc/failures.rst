@@ -171,3 +171,69 @@ In the crossing run of ``tdc_noise`` at ff, 1.08 V and 125 C, the lock search st
 needs ``vctrl`` of 0.32 V, just above where the degenerated NMOS starts to conduct. The loop
 reaches it, because the floor current alone gives ``32 (t1 - t2)`` of 1.56 T there. The search
 floor is now 0.25 V.
+
+Driver edge lost next to a clock event
+--------------------------------------
+
+In a ``tdc_tran`` run at tt with the 60 ps d_cosim delay, the falling start edge of one
+bisection step was due 4.6 ps before a ``clk`` input event and never reached the net. The
+driver's repeat logic caught it and lost 16 ns. Every conversion now starts a whole number of
+1 ns steps plus 500 ps after ``locked`` or ``valid``, which keeps every start edge 500 ps and
+every planned stop edge at least 114 ps off the clock grid.
+
+Negative capture margins of the first cut
+-----------------------------------------
+
+The first cut's capture margins of -160 to -480 ps were read back from its ``tdc_tran`` runs at
+tt, ss_hot and ss_cold. None was a late capture. They came from the supply ramp (strobes at
+1.7 to 1.9 ns, latches settling 200 to 400 ps later), from the replica latch turning over when
+the stop pulse ends after a stop-first decision near 1.6 to 1.8 T during the gear-64 overshoot,
+and from a start-first tie resolving after the strobe. The replica margin now counts only the
+stop-first output for the decisions read as stop first, and the measurement margin counts the
+last stage that resolves before each strobe.
+
+TRACK limit below the loop delay
+--------------------------------
+
+The reversals of the first cut's ``tdc_tran`` runs showed a loop delay of 3 decisions at tt and
+5 to 6 at ss_hot. In a plant model with that delay the old TRACK limit of 32 decisions timed
+out. The blanking after a gear change and the TRACK and LOCKED limits now follow from a loop
+delay of 6 decisions, and the logic bench runs a delayed plant from 1 to 8 decisions.
+
+Detector read too fast from 1.7 T to 2 T
+----------------------------------------
+
+With the new bias path the floor holds ``32 (t1 - t2)`` near 1.7 to 2.7 T, and ``tdc_dir`` on the
+drawn line with the stage-16 capture found 1 to 3 decisions at every corner that pumped the
+wrong way, all between 1.7 T and 2 T (and the floor itself at ss_hot). The starved buffer's
+falling edge was slower than its rising edge, because the output carries the arbiter and the
+inner node does not, so the replica's start pulse widened from 1.94 ns to 2.6 to 2.7 ns along
+the line. The end arbiter resets only while both inputs are low, a window of about
+3T - d - (start pulse width), which closed near 1.7 T, and below 2 T the stage-16 capture reads
+start first too. A loop that started from the floor would have settled at 2 T with a 125 ps LSB.
+Two changes went in. The second starver of both buffers is 4.15 um instead of 4 um, which in
+exploratory line runs brings falling edges to about 5 ps a stage behind rising ones at lock
+(10 ps before). The middle capture moved from stage 16 to stage 21, which reads stop first from
+32 T / 21 = 1.52 T, where the end arbiter still resets, and whose own start pulse still covers
+its strobe at the preset. ``tdc_dir`` then read the right way at every decision from the preset
+to the floor at all four corners.
+
+Stale schematic of the drawn line
+---------------------------------
+
+The first ``tdc_dir`` runs after the middle capture moved to stage 21 failed with no strobe
+after the stop edge. The ``tdc_line`` schematic that signoff reads (``build/layout/tdc_line.spice``)
+had not been remade, so the strobe still came from stage 16. ``make layout`` remakes it from
+``spice/tdc_line.spice``, and a clean build always does.
+
+Extracted wiring slowed the first drawn line
+--------------------------------------------
+
+The first channel-routed row of the line put 18 fF of wiring on each chain node, and the
+extracted stage resolution at a fixed ``vbn`` was 205 ps against 80 ps on the schematic. Chains
+on upper metal, the stacked pull-down nodes joined in Metal1, tighter tracks and the stop half
+drawn upside down over the start half brought it to 4.5 and 5.4 fF. The redraw for the resized
+buffers keeps only the chain and the inner node in the channel between the N and P rows, and
+gives 3.66 fF (start chain) and 3.86 fF (stop chain). The extracted line is then 2 to 7% faster
+than the schematic with its 1.2 fF estimates, because the schematic devices carry the overlap
+fringe that extraction adds as wiring.
