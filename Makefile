@@ -7,7 +7,7 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean crossings lock3t layout layout-alt layout-picture
+.PHONY: all netlists rtl test signoff check clean crossings lock_floor layout layout-alt layout-picture
 
 all: netlists rtl
 
@@ -78,19 +78,19 @@ build/layout_alt/tdc_line.spice: build/layout/tdc_line.spice
 	@mkdir -p $(@D)
 	sed -E '/^\.subckt buf_(starved|fixed) /,/^\.ends/ s/^(X(MP|MN|MS)[12] .* ng=)1 /\12 /' $< > $@
 
-# whole loop at tt started from the false-lock point near 3T, which must end locked at T
-# (40 to 80 CPU minutes, outside CI)
-LOCK3T := build/lock3t
-lock3t: build/sim/cells.inc build/rtl/tdc_bench_top.vvp
-	@mkdir -p $(LOCK3T)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(LOCK3T)/
-	sed 's|$$ROOT|$(CURDIR)|g; s|$$PDK_ROOT|$(PDK_ROOT)|g' benches/tdc_logic.inc > $(LOCK3T)/tdc_logic.inc
-	{ head -1 benches/tdc_lock_3t.sp; \
+# whole loop at tt started from the bias floor, the largest 32 (t1 - t2) it can reach, which
+# must end locked at T (about 25 CPU minutes, outside CI)
+LOCK_FLOOR := build/lock_floor
+lock_floor: build/sim/cells.inc build/rtl/tdc_bench_top.vvp
+	@mkdir -p $(LOCK_FLOOR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(LOCK_FLOOR)/
+	sed 's|$$ROOT|$(CURDIR)|g; s|$$PDK_ROOT|$(PDK_ROOT)|g' benches/tdc_logic.inc > $(LOCK_FLOOR)/tdc_logic.inc
+	{ head -1 benches/tdc_lock_floor.sp; \
 	  printf '.lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n'; \
 	  printf '.option seed=1 klu\n.temp 27\n.param vdd=1.2\n.include ../sim/cells.inc\n'; \
-	  tail -n +2 benches/tdc_lock_3t.sp | grep -v '^\.include \.\./spice/'; } > $(LOCK3T)/run.sp
-	cd $(LOCK3T) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) -m tdc.lock_start $(LOCK3T)
+	  tail -n +2 benches/tdc_lock_floor.sp | grep -v '^\.include \.\./spice/'; } > $(LOCK_FLOOR)/run.sp
+	cd $(LOCK_FLOOR) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m tdc.lock_start $(LOCK_FLOOR)
 
 test: all
 	$(PYTHON) -m pytest -q tests

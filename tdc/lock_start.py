@@ -1,4 +1,4 @@
-"""Whole loop started near 3T: d of every replica decision, each paired with its own launch, and where it ends."""
+"""Whole loop started from a held vctrl: d of every replica decision, each paired with its own launch, and where it ends."""
 
 import os
 import sys

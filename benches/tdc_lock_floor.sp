@@ -1,4 +1,4 @@
-Whole TDC on transistors with its logic in d_cosim, started from the false-lock point near 3T: it must end locked at T
+Whole TDC on transistors with its logic in d_cosim, started from the bias floor: it must end locked at T
 
 .include ../spice/tdc_stage.spice
 .include ../spice/tdc_line.spice
@@ -17,10 +17,10 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_src rst_n 1k
 
-* start near d = 3T: while preset is asserted, a source through 10 Ohm holds vctrl at the
-* 3T point against the preset switch, and lets go when the sequencer releases the loop.
-* Through 100 Ohm the preset switch still pulled vctrl 37 mV up, to about 2.2T.
-.param vctrl_start=0.405
+* start from the floor: while preset is asserted, a source through 10 Ohm holds vctrl at 0 V
+* against the preset switch, and lets go when the sequencer releases the loop. The floor then
+* sets the largest 32 (t1 - t2) that the loop can reach (1.4 to 2.3 T over the corners).
+.param vctrl_start=0
 bstart 0 vctrl i = (v(preset) > {vdd/2} ? 1 : 0) * ({vctrl_start} - v(vctrl)) / 10
 
 xcore clk start stop ibias preset cp_en gear64 gear8 gear1 dir tick strobe
