@@ -7,6 +7,8 @@ from tdc import dir_sweep
 from tdc.dir_sweep import SweepError
 from tdc.waves import Waves
 
+from synthetic import square
+
 NS = 1e-9
 PS = 1e-12
 VDD = 1.2
@@ -24,15 +26,6 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # one decision a step from the preset at 0.2 T to the floor at 2.4 T, none within the tie band of T
 SWEEP = [0.2, 0.5, 0.8, 1.1, 1.4, 1.8, 2.2, 2.3, 2.5]
 
-
-def square(time, rises, width):
-    """A 0 to VDD wave with RAMP edges, high from each rise for width."""
-    wave = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / RAMP + 0.5, 0, 1)
-        down = np.clip((time - rise - width) / RAMP + 0.5, 0, 1)
-        wave = np.maximum(wave, VDD * (up - down))
-    return wave
 
 
 def levels(time, changes, initial):

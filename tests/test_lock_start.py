@@ -4,6 +4,8 @@ import pytest
 from tdc import lock_start
 from tdc.waves import Waves
 
+from synthetic import square
+
 NS = 1e-9
 PS = 1e-12
 VDD = 1.2
@@ -11,14 +13,6 @@ PERIOD = 2 * NS
 RAMP = 20 * PS
 STOP_DELAY = 5 * NS
 
-
-def square(time, rises, width):
-    wave = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / RAMP + 0.5, 0, 1)
-        down = np.clip((time - rise - width) / RAMP + 0.5, 0, 1)
-        wave = np.maximum(wave, VDD * (up - down))
-    return wave
 
 
 def step(time, moment, rising):
