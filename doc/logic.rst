@@ -25,15 +25,16 @@ steps the pump to gear 8, and the second reversal, made in gear 8, moves to TRAC
 Four reversals in gear 1 flag lock.
 
 A new gear takes a while to act on the replica line (synchroniser latency, the pump pulse, the
-bias lag and the line transit), so we ignore the next three decisions after every gear change
-for reversal counting. The ignored decisions still update the reference ``dir``, and the next
+bias lag and the line transit), so we ignore the next six decisions after every gear change
+for reversal counting. Six is the loop delay L that the sequencer is built for (``LOOP_DELAY``),
+the most seen in the first cut's runs at ss_hot. The ignored decisions still update the reference ``dir``, and the next
 reversal is judged against the last ignored one. For example, with the pattern below the
-sequencer steps to gear 8 at decision 9, ignores 10 to 12, enters TRACK at decision 14,
-ignores 15 to 17, and locks at decision 23::
+sequencer steps to gear 8 at decision 9, ignores 10 to 15, enters TRACK at decision 17,
+ignores 18 to 23, and locks at decision 29::
 
-    decision  1........9  10 11 12  13 14  15 16 17  18 19 20 21 22 23
-    dir       0 ...... 1   0  1  0   0  1   0  1  1   1  0  1  1  0  1
-    counted       rev     (ignored)     rev  (ignored)   rev rev    rev rev
+    decision  1........9  10 ... 15  16 17  18 ... 23  24 25 26 27 28 29
+    dir       0 ...... 1   0 ...  0   0  1   0 ...  1   1  0  1  1  0  1
+    counted       rev      (ignored)     rev  (ignored)    rev rev    rev rev
 
 Every state after PRESET has a time-out on decisions without a counted reversal, and each
 time-out goes back to PRESET. The counts are of decisions, not of clock cycles, so a stopped
@@ -66,13 +67,13 @@ cycles.
      - 1
      - 1
      - 0
-     - to LOCKED at the fourth reversal, to PRESET at the 32nd decision without a reversal
+     - to LOCKED at the fourth reversal, to PRESET at the 96th decision without a reversal (16 L)
    * - LOCKED
      - 0
      - 1
      - 1
      - 1
-     - to PRESET at the 16th decision without a reversal
+     - to PRESET at the 28th decision without a reversal (4 L + 4)
 
 The first decision after release only sets the reference, and the decision counts start again
 at every counted reversal and at every state change. After reset, PRESET lasts 16 cycles from
@@ -96,7 +97,7 @@ read as code 31 with overflow.
 The captured sample stays in its register for at least two ``clk`` cycles before it is read,
 so the path from the strobe register into ``code`` and ``overflow`` is a crossing that the flow
 should time as a multicycle or false path, with ``strobe`` as its own asynchronous clock.
-Strobes must come at least four ``clk`` cycles apart (the driver keeps 20 ns). The
+Strobes must come at least four ``clk`` cycles apart (the driver keeps about 12 ns). The
 strobe-domain flops are reset by the synchronised reset, which is safe because no conversion
 runs until the loop is locked.
 
@@ -168,21 +169,27 @@ start and stop edges are placed to the femtosecond, which the half-picosecond st
 of the bisection need. Icarus ports carry at most 32 bits through ivlng, so the inputs take two
 vectors (``din[4:0]`` and ``q[31:0]``).
 
-We keep the d_cosim delay at 10 ps. With 100 ps a whole stop pulse went missing in the smoke
-run, and the conversion at -128 ps read 31 with overflow. With 1 ps the edges were placed
-correctly, but ivlng reported sub-picosecond time reversals at most conversions. At 10 ps such a
-report is rare (one in the run with a tstep of 25 ps).
+We keep the d_cosim delay at 60 ps, longer than the transient's maximum step, which every deck
+sets explicitly (50 ps in ``tdc_tran``, 25 ps in the smoke deck). d_cosim cannot abandon a time
+step, so an output made more than the delay before the end of a step cuts the step back, and
+when ngspice then rejects the shortened step, the Icarus side is ahead of the analog time and
+reports a time reversal. With the delay longer than the step no output lies that far back.
 
 Note that ngspice can stop the smoke deck with "Timestep too small" at ``vss#branch``. It did so
 with a tstep of 5 ps (also with ``method=gear`` and ``reltol=1e-4``) and with 33 ps, while 20,
 25, 40, 50 and 100 ps ran through. The deck uses 50 ps.
 
-The driver waits 20 ns after ``locked`` rises, then converts the zero interval, bisects the
-first code edge between -128 ps and +256 ps to 2 ps or less, reads the intervals 100, 357, 614,
-871, 1129, 1386, 1643 and 1900 ps, reads 2300 ps (which must overflow), idles 20 ns and raises
-``done``. Each conversion raises ``start`` at t0 and ``stop`` at t0 + x, holds both high for
-12 ns, and the next one starts 2 ns after ``valid`` and at least 20 ns after the previous start.
-If ``locked`` has not risen 2 us after ``rst_n``, the driver reports it and raises ``done``.
+The driver waits 4.5 ns after ``locked`` rises and idles 20 ns, so that the idle power is taken
+locked and clear of conversions. It then converts the zero interval, bisects the first code
+edge from a bracket of 0 to 125 ps (widened by 125 ps at most three times if the edge lies
+outside) to 2 ps or less, reads the intervals 100, 357, 614, 871, 1129, 1386, 1643 and 1900 ps,
+reads 2300 ps (which must overflow) and raises ``done``. Each conversion raises ``start`` at t0
+and ``stop`` at t0 + x and holds both high for 8 ns, which covers the drawn line's resolving time
+at ss_hot. The next one starts once ``valid`` has risen and both lines have been low for 3 ns, a
+whole number of 1 ns steps plus 500 ps after ``locked`` or the last ``valid``, so that no driver
+edge falls next to a ``clk`` event. A conversion whose edges did not reach the pins where
+planned is repeated, at most three times, with a ``tdc_retry`` line that names the edge.
+If ``locked`` has not risen 800 ns after ``rst_n``, the driver reports it and raises ``done``.
 Each event is printed on one line:
 
 .. list-table:: Driver output
@@ -204,8 +211,12 @@ Each event is printed on one line:
      - the idle time starts
    * - ``tdc_event done t_ns=T``
      - ``done`` rises
+   * - ``tdc_retry kind=K x_ps=X attempt=N start_rise_ps=... stop_fall_ps=...``
+     - a conversion is repeated, with the offset of each edge seen at the pins
+   * - ``tdc_error misplaced_edges kind=K x_ps=X``
+     - a conversion's edges were still misplaced after three tries, which ends the run
    * - ``tdc_error no_lock t_ns=T``
-     - no lock 2 us after reset
+     - no lock 800 ns after reset
    * - ``tdc_error edge_outside low_ps=L low_code=C high_ps=H high_code=C``
      - the first code edge is not between the bisection ends (the intervals are still read)
    * - ``tdc_error no_valid kind=K x_ps=X t_start_ns=T``
