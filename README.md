@@ -31,39 +31,32 @@ both lines. The line is drawn in Magic, and the main benches simulate the extrac
 
 ## Results
 
-All figures below come from the schematic (xschem leaf cells with the kit's junction areas and
-cparasitic wire loads, hand-written SPICE above them). No block is drawn yet.
+All figures below come from one run of the whole CI check (`.ci/run`) in a clean clone of this
+repository, which ran `signoff run signoff/tdc_line.toml` (SIGNOFF PASS) and
+`signoff run signoff/tdc.toml` (SIGNOFF OPEN, with only the unbuilt model, logic bench and
+flow open). `tdc_tran` simulates the extracted layout of both lines with the rest of the core as
+schematic, the intervals row judges that extracted line, `tdc_mismatch` and `tdc_noise` run
+on the schematic, and the jitter is an estimate from .noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Intervals read within 1 LSB (`codes_read`) | 8 | 8 (1) | 8 (1) | 8 (1) | 8 (1) |
-| Worst interval error (`interval_error_lsb`) | 1 LSB | 0.47 (1) | 0.85 (1) | 0.45 (1) | 0.47 (1) |
-| 2.3 ns read as overflow (`overflow_read`) | | yes (1) | yes (1) | yes (1) | yes (1) |
-| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 0.99 (1) | 1.54 (1) | 1.11 (1) | 1.42 (1) |
-| Lock time (`lock_cycles`) | 150 cycles | 126 (1) | 114 (1) | 73 (1) | 146 (1) |
-| Power at 10 MHz (`power_mw`) | 5 mW | 2.12 (1) | 1.53 (1) | 1.98 (1) | 2.90 (1) |
-| End-of-line jitter, estimate from .noise (`jitter_ps`) | 6 ps | 3.03 | 5.36 | 3.30 | 2.07 |
-| INL, worst of 20 mismatch samples (`inl_max_lsb`) | 1 LSB | 1.013, missed (2) | | | |
-| Gain against the replica, worst of 20 (`gain_error_pct`) | 3% | 3.034, missed (2) | | | |
+| Intervals read within 1 LSB (`codes_read`) | 8 | 8 | 8 | 8 | 8 |
+| Worst interval error, extracted line (`interval_error_lsb`) | 1 LSB | 0.49 | 0.52 | 0.55 | 0.52 |
+| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 0.49 | 0.64 | 0.99 | 0.50 |
+| Lock offset, mean of the last 40 (`lock_offset_pct`) | | -0.02 | 0.11 | 0.45 | -0.15 |
+| Lock time (`lock_cycles`) | 150 cycles | 88 | 86 | 53 | 118 |
+| Power at 10 MHz (`power_mw`) | 5 mW | 2.62 | | | |
+| End-of-line jitter, estimate from .noise (`jitter_ps`) | 6 ps | 1.93 | 2.73 | 2.10 | 1.49 |
+| Detector decisions pumping the wrong way (`dir_wrong_points`) | 0 | 0 | 0 | 0 | 0 |
+| Bias lag (`bias_lag_ns`) | 4 ns | 2.84 | 3.71 | 2.67 | 2.27 |
+| Start chain transit at lock, extracted line (`transit_ns`) | 7.5 ns | 4.64 | 6.44 | 5.86 | 3.68 |
+| INL, worst of 20 mismatch samples (`inl_max_lsb`) | 1 LSB | 0.68 | | | |
+| Gain against the replica, worst of 20 (`gain_error_pct`) | 3% | 2.19 | | | |
 
-All figures come from the whole CI check (`.ci/run`) in a clean clone of this repository, run
-once on the design machine, which ran `signoff run signoff/tdc.toml`.
-
-1. signoff voided the `tdc_tran` runs. The Icarus shim of d_cosim printed "Error: time
-   reversal" at the driver's edges (40 times at tt, 8 at ss_hot, 16 at ss_cold, 9 at
-   ff_cold), and signoff voids any run with an ngspice error. The figures in the table were read back from those
-   runs with `python3 -m tdc.tran_post RUN_FOLDER`. Verilog runs ahead to the time ngspice asks
-   for and cannot step back when ngspice then rejects that step. The driver reads its edges
-   back from the nets and found none missing or misplaced in these runs. Letting the driver's
-   edges follow an input event, so that the Verilog side never holds a future output, is the
-   next step.
-2. `tdc_mismatch`, 20 fixed-seed samples at tt. Each row misses at one sample (INL at sample
-   13, gain at sample 6). The stage resolution varies by 4.5 ps (one sigma) from stage to
-   stage, against 2 ps budgeted, so the buffers' small devices need more area.
-   `doc/benches_mismatch.rst` has the whole run.
-
-These rows are therefore open in `signoff/pending`, together with the intervals row, which
-judges the drawn line, and every part that is not built yet. The verdict is SIGNOFF OPEN.
+The 2.3 ns interval read overflow at every corner. The planted faults (a one-unit `vbn`
+diode, a via left out of the drawn line) were caught by the `bias_lag` row and by LVS. The
+corner crossings and the start from the bias floor ran outside CI (doc/crossings.rst and
+doc/datasheet.rst).
 
 ## Ports
 
@@ -117,14 +110,19 @@ Build everything, run the tests and the whole sign-off (the command that CI runs
 
 ## CPU time
 
-One ngspice run is one thread. The times below are user CPU on this project's 8-core design
-machine, for the runs named.
+One ngspice run is one thread. The times below are CPU time on this project's 8-core design
+machine.
 
-| Bench | Runs in CI | CPU a run | Run that measured it |
+| Run | CPU | Wall | How it was measured |
 |---|---|---|---|
-| tdc_tran | 4 corners | 41 min at ss_hot and ss_cold, about 55 min at tt and 78 min at ff_cold, for the whole sequence (750 to 860 ns simulated) | `signoff sim ... tdc_tran --corner NAME`, and the CI check |
-| tdc_tran, first 30 ns | | 2.3 min with trapezoidal integration and KLU, 6.5 min with gear and reltol 1e-4 | hand runs while choosing the options |
-| tdc_noise | 4 corners | 12 to 15 s | `signoff sim ... tdc_noise --corner NAME` |
-| tdc_mismatch | 20 samples at tt | 346 to 398 s a sample | `signoff sim signoff/tdc.toml tdc_mismatch` |
-| pytest | once | about 40 s (the ngspice smoke run of the logic takes most of it) | `make test` |
-| CI, whole | once | 82 min wall, 335 min of CPU on 8 cores | `.ci/run` in a clean clone |
+| CI, whole (`.ci/run` in a clean clone) | 320 min | 97 min | `time bash .ci/run` |
+| `tdc_tran`, one corner | 41 min for 464 ns simulated | 45 min | `signoff sim ... tdc_tran --corner ss_cold` on the same circuit before the last detector change, with other runs beside it |
+| `tdc_mismatch`, one sample | 200 to 215 s | | the 20-sample run `signoff sim signoff/tdc.toml tdc_mismatch -j 2`, with other runs beside it |
+| `tdc_dir`, one corner | 195 to 290 s | | `signoff sim ... tdc_dir --corner NAME` |
+| `tdc_line_transit`, one corner | 88 to 130 s | | `signoff run signoff/tdc_line.toml` |
+| `tdc_noise`, `tdc_bias_lag`, one corner | under 30 s | | `signoff sim` |
+
+The CI run misses its budget of 50 minutes on 8 cores and 200 CPU minutes. `tdc_tran` ran 488
+to 618 ns a corner in CI (the driver's `done` event), well past the 400 ns it is aimed at, and
+the 20 mismatch samples take about 70 CPU minutes. A 2-core machine would need about 160
+minutes for this CI, past CI's 120-minute limit.
