@@ -66,8 +66,8 @@ Review of the plan
      - The floor (168 uA, 336 uA after the mirror) holds ``32 (t1 - t2)`` below about 2.5 T at
        every corner, so the loop cannot reach the 3 T and 4 T points at all. The detector
        reads the right way from the preset to the floor.
-     - ``tdc_dir`` at every corner, which sweeps ``vctrl`` from the preset to the floor. The
-       recovery run of the whole circuit from the floor is not done yet.
+     - ``tdc_dir`` at every corner, which sweeps ``vctrl`` from the preset to the floor, and the
+       whole-loop run from the floor at tt outside CI (``make lock_floor``), which locked at T.
    * - The sequencer had dead ends: PRESET waited for ``rst_n`` to rise, TRACK had no exit, and
        ``dir`` reached the clock domain unsynchronised.
      - serious
@@ -121,8 +121,8 @@ Review of the first cut and of the changed plan
        a strobe from the stop chain after stage 16, and ``dir`` is too slow when either reads
        stop first. The floor holds ``32 (t1 - t2)`` below 3T at every corner. The sweep pairs
        each end edge with its own launch.
-     - ``tdc_dir`` and its ``dir_sweep`` row at every corner. The run from the 3T point
-       (``make lock3t``) ran once at tt on the first-cut buffers and ended locked at T.
+     - ``tdc_dir`` and its ``dir_sweep`` row at every corner and at four crossings. The run
+       from the floor (``make lock_floor``, 2.35 T at release) ended locked at T at tt.
    * - Interval figures came from the requested intervals, not from the edges at the pins.
      - serious
      - Each bisection point and interval is taken from the start and stop pin crossings at
