@@ -128,22 +128,23 @@ def replica_decisions(start_in, start_end, stop_in, stop_end, period=PERIOD):
     return Decisions(start_in, stop, start_delay, stop_delay)
 
 
-def lock_error_pct(decisions, period=PERIOD, count=LOCK_WINDOW):
-    """Worst |32(t1 - t2) - T| / T in percent over the last count complete decisions."""
+def _last_complete(decisions, count, figure):
+    """32(t1 - t2) of the last count complete decisions."""
     difference = decisions.difference
     difference = difference[np.isfinite(difference)]
     if difference.size < count:
-        raise MeasureError(f"only {difference.size} complete decisions, {count} needed for the lock error")
-    return float(np.max(np.abs(difference[-count:] - period)) / period * 100)
+        raise MeasureError(f"only {difference.size} complete decisions, {count} needed for the {figure}")
+    return difference[-count:]
+
+
+def lock_error_pct(decisions, period=PERIOD, count=LOCK_WINDOW):
+    """Worst |32(t1 - t2) - T| / T in percent over the last count complete decisions."""
+    return float(np.max(np.abs(_last_complete(decisions, count, "lock error") - period)) / period * 100)
 
 
 def lock_offset_pct(decisions, period=PERIOD, count=LOCK_WINDOW):
     """Mean of (32(t1 - t2) - T) / T in percent over the last count complete decisions."""
-    difference = decisions.difference
-    difference = difference[np.isfinite(difference)]
-    if difference.size < count:
-        raise MeasureError(f"only {difference.size} complete decisions, {count} needed for the lock offset")
-    return float(np.mean(difference[-count:] - period) / period * 100)
+    return float(np.mean(_last_complete(decisions, count, "lock offset") - period) / period * 100)
 
 
 def lock_cycles(decisions, release, period=PERIOD, tolerance=LOCK_TOLERANCE):
