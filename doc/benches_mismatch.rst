@@ -4,24 +4,34 @@ Mismatch of the lines (tdc_mismatch)
 The ``tdc_mismatch`` testbench finds out how far stage mismatch bends the transfer of the
 measurement line while the replica line is locked as the DLL would lock it. It is a command bench
 (``benches/tdc_mismatch.py``, with its measurements in ``tdc.mismatch``) that signoff runs once
-per mismatch sample. Every run writes an ngspice deck with two ``tdc_line`` instances, the
-measurement line ``xmeas`` and the replica line ``xrep``, so each line gets its own mismatch draw.
-Both sit on one ``vbn`` from ``bias_mirror``, whose ``vctrl`` is a voltage source, with 10 uA
-into ``ibias`` and ``vdd`` from a DC source at the corner supply. A 50 ps ramp at 0.5 ns drives
-four ``sg13g2_buf_2`` cells through 50 Ohm, one for each chain input of the two lines, and the q
-outputs are left open. The operating point is found with all inputs low, so ``vbn`` is settled
-at t = 0. The script fails the run if ``vbn`` moves by more than 0.1 mV before the edge. Each
-transient uses gear integration at reltol 1e-4 with steps of at most 5 ps, and it stops once the
-start chain ends (``a33``) of both lines are above 0.9 vdd. A secant search of ``vctrl`` then
-locks the replica, where 32(t1 - t2) = (t(a32) - t(a0)) - (t(b32) - t(b0)). The secant works on
-the reciprocal of 32(t1 - t2), which follows the starving current and is nearly straight in
-``vctrl``. It starts from 0.56 V and 0.60 V, either side of the typical lock, and stops when
-32(t1 - t2) is within 0.1% of 2 ns. After 8 runs without lock the bench fails. Each search point
-is a separate ngspice run of the same sample, and the mismatch draw repeats exactly because the
-deck differs only in the ``vctrl`` value. We checked this on one sample, where the stop chain
-stage delays of the first and the last search run agreed within 0.2 ps rms, against a 2.2 ps
-spread between stages. At the locked ``vctrl`` the rising vdd/2 crossings of ``a0`` to ``a32``
-and ``b0`` to ``b32`` of the measurement line give the stage resolution
+per mismatch sample. Every run writes an ngspice deck with the replica line ``xrep`` and, in
+the last run, the measurement line ``xmeas``. Both lines sit on one ``vbn`` from ``bias_mirror``,
+whose ``vctrl`` is a voltage source, with 10 uA into ``ibias`` and ``vdd`` from a DC source at
+the corner supply. A 50 ps ramp at 0.5 ns drives one ``sg13g2_buf_2`` cell through 50 Ohm for
+each chain input, and the q outputs are left open. The operating point is found with all inputs
+low, so ``vbn`` is settled at t = 0. The script fails the run if ``vbn`` moves by more than 0.1 mV
+before the edge. Each transient uses gear integration at reltol 1e-4 with steps of at most 5 ps,
+and it stops once the start chain end (``a33``) of every line in the deck is above 0.9 vdd.
+
+The DLL locks the replica while no conversion runs, so a secant search of ``vctrl`` runs the
+replica alone until its 32(t1 - t2) = (t(a32) - t(a0)) - (t(b32) - t(b0)) is within 0.1% of
+2 ns. The secant works on the reciprocal of 32(t1 - t2), which follows the starving current and
+is nearly straight in ``vctrl``. It starts from 0.53 V and 0.57 V, either side of the typical
+lock, and the bench fails after 8 runs without lock. A last run at the locked ``vctrl`` then
+sends one edge into both lines, as in a conversion. Their edges move ``vbn`` together by a few
+mV, so in this run both lines are about 0.3% off their lone timing, and the measurement line is
+read against the replica of the same run. Its LSB is the replica's 32(t1 - t2) of that run over
+32.
+
+The replica is the first line in every deck, so its mismatch draw is the same with and without
+the measurement line. We checked this on sample 1 at 0.58 V, where a deck with the measurement
+line present but idle gave replica arrival times within 1.5 ps of the replica alone, while the
+measurement line running beside it moved them by up to 5.4 ps. Each search point is a separate
+ngspice run of the same sample, and the draw repeats exactly because the deck differs only in the
+``vctrl`` value.
+
+At the locked ``vctrl`` the rising vdd/2 crossings of ``a0`` to ``a32`` and ``b0`` to ``b32`` of
+the measurement line give the stage resolution
 tR_k = (t(a_k) - t(a_(k-1))) - (t(b_k) - t(b_(k-1))) and the code edges E_k = tR_1 + ... + tR_k.
 The script prints these figures.
 
@@ -36,9 +46,9 @@ The script prints these figures.
      - Mean stage delay of the start and stop chains of the measurement line, (t(a32) - t(a0)) / 32
        and (t(b32) - t(b0)) / 32
    * - ``inl_max_lsb``
-     - Largest \|(E_k - E_1) / LSB - (k - 1)\| over k = 1 to 32, with LSB = 62.5 ps
+     - Largest \|(E_k - E_1) / LSB - (k - 1)\| over k = 1 to 32, with the LSB set by the replica
    * - ``stage_dnl_max_lsb``
-     - Largest \|tR_k / LSB - 1\| over the 32 stages
+     - Largest \|tR_k / LSB - 1\| over the 32 stages, with the same LSB
    * - ``gain_error_pct``
      - \|E_32 of the measurement line / E_32 of the replica line - 1\| in percent
 

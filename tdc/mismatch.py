@@ -94,7 +94,11 @@ def gain_error_pct(measurement, replica):
     return abs(measurement.span / replica.span - 1) * 100
 
 
-def figures(measurement, replica, vctrl, lsb=LSB):
+def figures(measurement, replica, vctrl):
+    """Figures of the measurement line, with the LSB that the replica sets in the same run."""
+    if replica.span <= 0:
+        raise MeasureError(f"replica 32(t1 - t2) is {replica.span * 1e12:.1f} ps, not positive")
+    lsb = replica.span / STAGES
     return {
         "vctrl_lock_v": vctrl,
         "t1_ps": measurement.t1 * 1e12,
@@ -128,7 +132,8 @@ class Search:
     32(t1 - t2) falls as vctrl rises. The secant runs on its reciprocal,
     which follows the starving current and is far straighter in vctrl than
     the delay itself, so it takes one or two runs fewer. Each new point is
-    kept inside the bounds.
+    kept inside the bounds. Given the slope of the reciprocal in vctrl, the
+    second point is a Newton step from the first instead.
     """
 
     first: float
@@ -138,6 +143,7 @@ class Search:
     target: float = PERIOD
     tolerance: float = LOCK_TOLERANCE
     runs: int = 6
+    slope: float = None
     points: list = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
@@ -145,6 +151,8 @@ class Search:
             raise ValueError("the two starting points must differ and lie within the bounds")
         if self.runs < 3:
             raise ValueError("a secant search needs three runs or more")
+        if self.slope is not None and not self.slope > 0:
+            raise ValueError("the reciprocal of 32(t1 - t2) must rise with vctrl")
 
     def add(self, vctrl, span):
         if not math.isfinite(span) or span <= 0:
@@ -165,7 +173,10 @@ class Search:
         if not self.points:
             return self.first
         if len(self.points) == 1:
-            return self.second
+            if self.slope is None:
+                return self.second
+            vctrl, span = self.points[0]
+            return min(max(vctrl + (1 / self.target - 1 / span) / self.slope, self.low), self.high)
         (v0, s0), (v1, s1) = self.points[-2:]
         if s1 == s0 or (s1 - s0) * (v1 - v0) > 0:
             raise SearchError(f"32(t1 - t2) does not fall as vctrl rises between {v0:.6f} and {v1:.6f} V "

@@ -128,6 +128,16 @@ def test_figures_of_a_known_line():
     assert figures["gain_error_pct"] == pytest.approx(32 / 2000 * 100)
 
 
+def test_inl_takes_the_replica_lsb():
+    # both lines 1% slow together: the replica sets a 1% longer LSB, so neither has INL
+    slow = line(t1=101 * PS, t2=37.875 * PS)
+    figures = mismatch.figures(slow, slow, 0.6)
+
+    assert figures["inl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["stage_dnl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
 @pytest.mark.parametrize("t1", [98 * PS, 102 * PS])
 def test_gain_error_either_side(t1):
     assert mismatch.gain_error_pct(line(t1=t1), line()) == pytest.approx(64 / 2000 * 100)
@@ -197,6 +207,21 @@ def test_search_of_a_hyperbola_locks_on_the_third_run():
     assert search.points[-1][0] == pytest.approx(0.63, abs=1e-9)
 
 
+def test_search_with_a_slope_locks_on_the_second_run():
+    # the reciprocal of this curve is straight, 1.316 / ns per V
+    curve = lambda vctrl: 0.76 * NS / (vctrl - 0.25)
+    search = run_search(Search(0.6, 0.7, 0.3, 1.2, slope=1 / (0.76 * NS)), curve)
+
+    assert len(search.points) == 2
+    assert search.points[-1][0] == pytest.approx(0.63, abs=1e-9)
+
+
+def test_search_with_a_rough_slope_goes_on_by_secant():
+    search = run_search(Search(0.6, 0.7, 0.3, 1.2, slope=0.8 / (0.76 * NS)))
+
+    assert search.locked and len(search.points) <= 5
+
+
 def test_search_from_either_side():
     assert run_search(Search(0.5, 0.55, 0.3, 1.2)).locked
     assert run_search(Search(0.8, 0.7, 0.3, 1.2)).locked
@@ -229,6 +254,8 @@ def test_search_rejects_bad_input():
         Search(0.65, 0.65, 0.3, 1.2)
     with pytest.raises(ValueError):
         Search(0.65, 0.75, 0.7, 1.2)
+    with pytest.raises(ValueError):
+        Search(0.65, 0.75, 0.3, 1.2, slope=-1.0)
 
 
 # ngspice log
