@@ -173,26 +173,31 @@ def launch_skew(decisions, period=PERIOD):
     return float(np.mean(skew))
 
 
-def replica_capture_margins(decisions, strobe, stop_first, late=PERIOD / 4):
+def replica_capture_margins(decisions, strobe, stop_first, late=PERIOD / 4, tie=0.25 * LSB):
     """t(strobe) - t(stop-first output rises) for every decision that the strobe reads as stop first.
 
     The phase detector captures the end arbiter's stop-first output, whose
-    reset level reads start first. A decision is read as stop first when
-    that output rises after the stop edge reaches the end and before a
-    quarter period past the strobe, so a late decision gives a negative
-    margin. The rise as the latch turns over when the start pulse ends
-    (2T after the start edge) and the start-first output are no decision
-    that the strobe reads. A decision with no strobe edge within T of its
-    start end edge gives nan. Returns the margins, nan where the decision
-    read start first.
+    reset level reads start first, on a strobe taken from the stop chain
+    end. A decision is read as stop first when that output rises after the
+    stop edge reaches the end and before a quarter period past the strobe,
+    so a late decision gives a negative margin. The rise as the latch turns
+    over when the start pulse ends and the start-first output are no
+    decision that the strobe reads. A race whose two edges reach the end
+    within tie of each other resolves late by nature and may be read either
+    way, so it is left out, as is a decision with no strobe within T of its
+    stop end edge. Returns (margins, ties), margins nan where no stop-first
+    decision was read.
     """
     strobe = np.sort(np.asarray(strobe, dtype=float))
     stop_first = np.sort(np.asarray(stop_first, dtype=float))
     start_end = decisions.start + decisions.start_delay
     stop_end = decisions.stop + decisions.stop_delay
-    read = first_in_window(strobe, start_end, start_end + PERIOD)
+    read = first_in_window(strobe, stop_end, stop_end + PERIOD)
     rise = first_in_window(stop_first, stop_end, read + late)
-    return read - rise
+    margins = read - rise
+    ties = np.isfinite(margins) & (np.abs(start_end - stop_end) < tie)
+    margins[ties] = np.nan
+    return margins, int(np.count_nonzero(ties))
 
 
 def measurement_capture_margins(strobe, stage_rises, launches, intervals, edge, lsb=LSB,

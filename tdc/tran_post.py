@@ -258,7 +258,10 @@ class Run:
             self.problems.append(f"launch skew: {error}")
 
         # The phase detector reads the stop-first output, so only its rises are decisions.
-        margins = measure.replica_capture_margins(decisions, edges["v(strobe)"], edges["v(qb_end)"])
+        margins, ties = measure.replica_capture_margins(decisions, edges["v(strobe)"], edges["v(qb_end)"])
+        if ties:
+            self.notes.append(f"replica capture: {ties} stop-first decisions whose end edges were within a quarter "
+                              "LSB of each other are left out")
         if np.isfinite(margins).any():
             worst = int(np.nanargmin(margins))
             self.figures["capture_margin_ps"] = float(margins[worst]) * 1e12

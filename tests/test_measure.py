@@ -188,19 +188,42 @@ def decisions_at(start_end, stop_end):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_replica_margin_reads_stop_first_decisions_in_either_order(order):
-    # stop first by 40 ps, start first by 30 ps, stop first by 10 ps with a 290 ps late decision
-    lead = np.array([40, -30, 10])[::order] * PS
+    # stop first by 40 ps, start first by 30 ps, stop first by 20 ps with a 290 ps late decision
+    lead = np.array([40, -30, 20])[::order] * PS
     late = np.array([0, 0, 290])[::order] * PS
     start = 1 * NS + 2 * PERIOD * np.arange(3)
     start_end = start + 5 * NS
     stop_end = start_end - lead
-    strobe = start_end + 300 * PS
+    strobe = stop_end + 300 * PS
     stop_first = (stop_end + 60 * PS + late)[lead > 0]
-    margins = measure.replica_capture_margins(decisions_at(start_end, stop_end), strobe, stop_first)
+    margins, ties = measure.replica_capture_margins(decisions_at(start_end, stop_end), strobe, stop_first)
 
-    expected = np.array([300 + 40 - 60, np.nan, 300 + 10 - 60 - 290])[::order]
+    expected = np.array([300 - 60, np.nan, 300 - 60 - 290])[::order]
     np.testing.assert_allclose(margins / PS, expected)
-    assert np.nanmin(margins) == pytest.approx(-40 * PS)
+    assert np.nanmin(margins) == pytest.approx(-50 * PS)
+    assert ties == 0
+
+
+def test_replica_margin_leaves_out_ties():
+    # the second race is 5 ps wide and resolves 200 ps after the strobe
+    start = 1 * NS + 2 * PERIOD * np.arange(2)
+    start_end = start + 5 * NS
+    stop_end = start_end - np.array([40, 5]) * PS
+    strobe = stop_end + 300 * PS
+    stop_first = stop_end + np.array([60, 500]) * PS
+    margins, ties = measure.replica_capture_margins(decisions_at(start_end, stop_end), strobe, stop_first)
+
+    assert margins[0] == pytest.approx(240 * PS) and np.isnan(margins[1])
+    assert ties == 1
+
+
+def test_replica_margin_pairs_the_strobe_with_the_stop_end():
+    # stop first by 0.4 T: the strobe comes before the start edge reaches the end
+    start_end = np.array([6]) * NS
+    stop_end = start_end - 800 * PS
+    margins, _ = measure.replica_capture_margins(decisions_at(start_end, stop_end), stop_end + 300 * PS,
+                                                 stop_end + 60 * PS)
+    assert margins[0] == pytest.approx(240 * PS)
 
 
 def test_replica_margin_skips_the_latch_turning_over():
@@ -208,15 +231,15 @@ def test_replica_margin_skips_the_latch_turning_over():
     start_end = np.array([6, 14]) * NS
     stop_end = start_end + 100 * PS
     strobe = start_end + 300 * PS
-    margins = measure.replica_capture_margins(decisions_at(start_end, stop_end), strobe, start_end + PERIOD + 50 * PS)
+    margins, _ = measure.replica_capture_margins(decisions_at(start_end, stop_end), strobe, start_end + PERIOD + 50 * PS)
     assert np.isnan(margins).all()
 
 
 def test_replica_margin_without_a_strobe_is_nan():
     start_end = np.array([6, 14]) * NS
     stop_end = start_end - 100 * PS
-    margins = measure.replica_capture_margins(decisions_at(start_end, stop_end), start_end[:1] + 300 * PS,
-                                              stop_end + 60 * PS)
+    margins, _ = measure.replica_capture_margins(decisions_at(start_end, stop_end), start_end[:1] + 300 * PS,
+                                                 stop_end + 60 * PS)
     assert margins[0] == pytest.approx(340 * PS) and np.isnan(margins[1])
 
 
