@@ -101,14 +101,16 @@ signoff: all layout
 
 check: test signoff
 
-# shortest benches at the corner crossings, outside CI
+# shortest benches at the corner crossings, and the drawn line's transit there, outside CI
 CROSSINGS := ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := tdc_noise tdc_bias_lag tdc_dir
 crossings: all layout
 	@mkdir -p build
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/tdc_crossings.toml $$bench --corner $$corner | grep -E '^row|^tdc_' ; \
-	done; done | tee build/crossings.log
+	done; \
+	signoff sim crossings/tdc_line_crossings.toml tdc_line_transit --corner $$corner | grep -E '^row|^tdc_' ; \
+	done | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -84,7 +84,7 @@ doc/datasheet.rst).
 | tdc/ | Python measurement code that turns simulator output into figures |
 | tests/ | pytest tests, Icarus benches of the logic, and test inputs in tests/cases/ |
 | signoff/ | the sign-off configurations (tdc.toml for the whole IP, tdc_line.toml for the drawn line), the locked limits and the list of open items |
-| crossings/ | configuration of the corner crossings, run outside CI by `make crossings` |
+| crossings/ | configurations of the corner crossings, run outside CI by `make crossings` |
 | doc/ | datasheet, design review, design failures |
 
 ## Sign-off
