@@ -7,7 +7,7 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_sequencer.sv rtl/tdc_readout.sv
 BENCH_RTL := benches/tdc_bench_top.sv benches/tdc_driver.sv
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff check clean crossings lock_floor layout layout-alt layout-picture
+.PHONY: all netlists rtl test signoff check clean crossings lock_floor clock_stop pump_step layout layout-alt layout-picture
 
 all: netlists rtl
 
@@ -78,19 +78,38 @@ build/layout_alt/tdc_line.spice: build/layout/tdc_line.spice
 	@mkdir -p $(@D)
 	sed -E '/^\.subckt buf_(starved|fixed) /,/^\.ends/ s/^(X(MP|MN|MS)[12] .* ng=)1 /\12 /' $< > $@
 
+# Deck run by hand at tt outside CI, in folder $(1) from bench $(2), with the kit models, the
+# schematic cells and a copy of the logic include
+define tt_deck
+	@mkdir -p $(1)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/
+	sed 's|$$ROOT|$(CURDIR)|g; s|$$PDK_ROOT|$(PDK_ROOT)|g' benches/tdc_logic.inc > $(1)/tdc_logic.inc
+	{ head -1 $(2); \
+	  printf '.lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n'; \
+	  printf '.option seed=1 klu\n.temp 27\n.param vdd=1.2\n.include ../sim/cells.inc\n'; \
+	  tail -n +2 $(2) | grep -v '^\.include \.\./spice/'; } > $(1)/run.sp
+	cd $(1) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+endef
+
 # whole loop at tt started from the bias floor, the largest 32 (t1 - t2) it can reach, which
 # must end locked at T (about 25 CPU minutes, outside CI)
 LOCK_FLOOR := build/lock_floor
 lock_floor: build/sim/cells.inc build/rtl/tdc_bench_top.vvp
-	@mkdir -p $(LOCK_FLOOR)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(LOCK_FLOOR)/
-	sed 's|$$ROOT|$(CURDIR)|g; s|$$PDK_ROOT|$(PDK_ROOT)|g' benches/tdc_logic.inc > $(LOCK_FLOOR)/tdc_logic.inc
-	{ head -1 benches/tdc_lock_floor.sp; \
-	  printf '.lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n'; \
-	  printf '.option seed=1 klu\n.temp 27\n.param vdd=1.2\n.include ../sim/cells.inc\n'; \
-	  tail -n +2 benches/tdc_lock_floor.sp | grep -v '^\.include \.\./spice/'; } > $(LOCK_FLOOR)/run.sp
-	cd $(LOCK_FLOOR) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(call tt_deck,$(LOCK_FLOOR),benches/tdc_lock_floor.sp)
 	$(PYTHON) -m tdc.lock_start $(LOCK_FLOOR)
+
+# whole loop at tt locked from the normal start, the clock held high for 100 ns, then
+# restarted (about 30 CPU minutes, outside CI)
+CLOCK_STOP := build/clock_stop
+clock_stop: build/sim/cells.inc build/rtl/tdc_bench_top.vvp
+	$(call tt_deck,$(CLOCK_STOP),benches/tdc_clock_stop.sp)
+	$(PYTHON) -m tdc.clock_stop $(CLOCK_STOP)
+
+# one gear-1 pump step up and one down at tt, with vctrl after each pulse closes (seconds)
+PUMP_STEP := build/pump_step
+pump_step: build/sim/cells.inc
+	$(call tt_deck,$(PUMP_STEP),benches/tdc_pump_step.sp)
+	grep -E '^[a-z0-9_]+ = ' $(PUMP_STEP)/run.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -77,7 +77,8 @@ Sizing
      - keeps both lines running at any ``vctrl`` and ``32 (t1 - t2)`` near 2 T to 2.5 T there
    * - pump units
      - 1.25, 10 and 80 uA
-     - gear 1 moves ``vctrl`` by 0.37 mV, about 2 ps of ``32 (t1 - t2)``
+     - gear 1 moves ``vctrl`` by 0.37 mV at its nominal current and pulse, and by 0.73 mV up
+       and 0.56 mV down with the tail after the pulse (``make pump_step``, tt)
    * - loop filter ``C_F``
      - 58 um x 58 um cap_cmim, 5 pF
      - sets the gear steps with the pump currents and a 1.5 ns pulse
@@ -114,7 +115,10 @@ The loop filter is one 5 pF ``cap_cmim`` on ``vctrl``. A pump pulse lasts about 
 so a gear-1 step (1.25 uA) moves ``vctrl`` by 0.37 mV, a gear-8 step by 3 mV and a gear-64 step
 by 24 mV. In the exploratory DC runs of the bias path and line runs at fixed ``vbn``, the bias
 path gives about 0.3 mV of ``vbn`` per mV of ``vctrl`` near lock, and ``32 (t1 - t2)`` moves by
-about 16 ps per mV of ``vbn``, so a gear-1 step is about 2 ps at every corner. The bias path from ``vctrl`` to ``vbn`` is a degenerated NMOS, a 1:2 PMOS mirror and a
+about 16 ps per mV of ``vbn``, so a nominal gear-1 step is about 2 ps at every corner. Each
+gear's source node discharges into ``vctrl`` after its pulse closes, so a measured gear-1 step
+at tt (``make pump_step``) is 0.73 mV up and 0.56 mV down, about 3.5 ps and 2.7 ps. Gears 8 and
+64 were not measured that way. The bias path from ``vctrl`` to ``vbn`` is a degenerated NMOS, a 1:2 PMOS mirror and a
 diode of seven starver units. Between edges the starvers idle in triode, so their whole gate
 capacitance (about 5.5 pF for both lines) loads ``vbn``. ``tdc_bias_lag`` steps ``vctrl`` by
 5 mV just below the lowest lock point of any corner and holds the 63% time of ``vbn`` to 4 ns.
@@ -235,6 +239,42 @@ A whole-loop run at tt outside CI (``make lock_floor``, schematic line) held ``v
 through the preset, so the loop started at the bias floor with 32 (t1 - t2) = 2.35 T. It came
 down through 2 T and T, flagged lock at 336 ns and ended at 1.000 T with a lock error of 0.15%
 over its last decisions.
+
+A second whole-loop run at tt outside CI (``make clock_stop``, schematic line, 30 CPU minutes
+for 418 ns) locked from the normal start at 275.5 ns and then held ``clk`` high for 102 ns. The
+stop began in the first cycle after lock in which the replica's stop launch ``b`` was high, so
+the replica strobe stayed high with a decision in flight. The table gives what the post script
+(``tdc/clock_stop.py``) read from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - pump pulses while stopped, and pulses that no strobe opened
+     - 2 and 0
+   * - pump open while stopped, in all
+     - 2.74 ns, closed 5.6 ns after the stop
+   * - ``vctrl`` in the 10 ns after the last pulse closed
+     - +0.53 mV (the pump step's tail)
+   * - ``vctrl`` and ``vbn`` over the remaining 86 ns
+     - +0.08 mV and -0.09 mV
+   * - ``valid`` pulses while stopped
+     - 0
+   * - ``locked`` and ``preset`` after the restart
+     - ``locked`` stayed high and ``preset`` low
+   * - ``32 (t1 - t2)``, last 10 decisions before the stop and first after the restart
+     - 1.000 T and 0.991 T
+   * - decisions from the restart until within 2% of T with ``locked`` high
+     - 0 (the 9 decisions after the restart stayed within 0.88%)
+
+The two decisions in flight when the clock stopped each opened one self-timed pulse, and the
+pump then stayed closed for 96 ns although the strobe was high. The bench's driver began its
+first conversion inside the stop and got no ``valid`` within its 40 ns time-out. The read-out
+held that sample and delivered it with ``valid`` two cycles after the restart. The start
+chain's first edge after the restart was 13 to 20 ps faster than the edges before the stop, and
+``vbn`` stood about 1 mV above its held value while the first edges passed, which puts the first
+decision at 0.991 T against 0.996 to 1.002 T before the stop.
 
 .. figure:: lock_ss_cold.png
 

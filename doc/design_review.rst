@@ -59,8 +59,12 @@ Review of the plan
      - serious
      - The pump opens for a self-timed one-shot after each end capture, and every loss of lock
        goes to PRESET.
-     - Loss of lock and a stopped tick in the logic tests. The clock-stop run of the whole
-       circuit outside CI is not done yet.
+     - Loss of lock and a stopped tick in the logic tests, and the clock-stop run of the whole
+       circuit at tt outside CI (``make clock_stop``, 30 CPU minutes), which held ``clk`` high
+       for 102 ns after lock with the replica strobe high. Only the two decisions in flight
+       pumped, one pulse each, ``vctrl`` then moved 0.08 mV in 86 ns, no ``valid`` came while
+       the clock was stopped, ``locked`` stayed high, and the first decision after the restart
+       was already within 2% of T (0.991 T).
    * - One floor current could not keep the delay inside the detector range at both ends.
      - serious
      - The floor (168 uA, 336 uA after the mirror) holds ``32 (t1 - t2)`` below about 2.5 T at

@@ -237,3 +237,21 @@ buffers keeps only the chain and the inner node in the channel between the N and
 gives 3.66 fF (start chain) and 3.86 fF (stop chain). The extracted line is then 2 to 7% faster
 than the schematic with its 1.2 fF estimates, because the schematic devices carry the overlap
 fringe that extraction adds as wiring.
+
+Pump step goes on after the pulse
+---------------------------------
+
+In the clock-stop run (``make clock_stop``) ``vctrl`` rose another 0.53 mV in the 10 ns after the
+last gear-1 pulse had closed, more than the 0.37 mV that 1.25 uA for 1.5 ns puts on 5 pF. In
+``make pump_step``, which drives ``charge_pump`` and ``bias_mirror`` alone with one 1.37 ns
+gear-1 pulse each way, ``vctrl`` moved 0.19 mV up while the pulse was open and 0.52 mV in the
+10 ns after it, and 0.24 mV down while open and 0.32 mV after. Each gear's switch sits between
+the rail and its current source, so the node between them (``sp1``, ``sn1`` for gear 1) is
+pulled to the rail while the pulse is open. Once the switch opens, that node discharges through
+the current source into ``vctrl`` until the source cuts off: ``sp1`` fell from 1.19 V to
+0.82 V and ``sn1`` rose from 0 to 0.34 V. A gear-1 step is therefore 0.73 mV up and 0.56 mV
+down, 2 and 1.5 times its nominal size and uneven between the two directions. The lock error
+and lock time rows already include it, and the step settles within about 10 ns, so a stopped
+clock still leaves ``vctrl`` where the last decision put it. It is not fixed. A pump that
+steers each source's current between ``vctrl`` and a node held at ``vctrl`` would keep the
+source nodes still and the step at its nominal size.

@@ -55,7 +55,8 @@ def halves_offset(launches, middle, end, tries=4):
     return best[1], best[2]
 
 
-def figures(waves, period=PERIOD, window=WINDOW):
+def replica_decisions(waves, period=PERIOD):
+    """Every complete decision of the replica line, each paired with its own launch."""
     time = waves.time
     supply = float(np.median(waves["v(vdd)"]))
     threshold = supply / 2
@@ -71,6 +72,13 @@ def figures(waves, period=PERIOD, window=WINDOW):
     edges[0] = edges[0][first + second:]
     edges[1] = edges[1][second:]
     found, _ = dir_sweep.decisions(*edges, [False] * 6, period, waves.stop)
+    return found
+
+
+def figures(waves, period=PERIOD, window=WINDOW):
+    time = waves.time
+    threshold = float(np.median(waves["v(vdd)"])) / 2
+    found = replica_decisions(waves, period)
 
     released = crossings(time, waves["v(preset)"], threshold, "fall")
     if released.size == 0:

@@ -55,8 +55,8 @@ on the schematic, and the jitter is an estimate from .noise.
 
 The 2.3 ns interval read overflow at every corner. The planted faults (a one-unit `vbn`
 diode, a via left out of the drawn line) were caught by the `bias_lag` row and by LVS. The
-corner crossings and the start from the bias floor ran outside CI (doc/crossings.rst and
-doc/datasheet.rst).
+corner crossings, the start from the bias floor and the clock stop ran outside CI
+(doc/crossings.rst and doc/datasheet.rst).
 
 ## Ports
 
@@ -121,6 +121,7 @@ machine.
 | `tdc_dir`, one corner | 195 to 290 s | | `signoff sim ... tdc_dir --corner NAME` |
 | `tdc_line_transit`, one corner | 88 to 130 s | | `signoff run signoff/tdc_line.toml` |
 | `tdc_noise`, `tdc_bias_lag`, one corner | under 30 s | | `signoff sim` |
+| `make clock_stop` at tt, outside CI | 30 min for 418 ns simulated | 30 min | `time make clock_stop`, with other runs beside it |
 
 The CI run misses its budget of 50 minutes on 8 cores and 200 CPU minutes. `tdc_tran` ran 488
 to 618 ns a corner in CI (the driver's `done` event), well past the 400 ns it is aimed at, and
