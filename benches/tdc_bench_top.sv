@@ -47,6 +47,7 @@ module tdc_bench_top (
         .overflow (overflow),
         .start_fb (fb[1]),
         .stop_fb  (fb[0]),
+        .strobe   (strobe),
         .start    (start),
         .stop     (stop),
         .done     (done)

@@ -14,28 +14,33 @@ module tdc_driver (
     input  logic       overflow,
     input  logic       start_fb,
     input  logic       stop_fb,
+    input  logic       strobe,
     output logic       start,
     output logic       stop,
     output logic       done
 );
 
     // All times in ps
-    // The pulse covers the resolving time, 32 t1 plus the strobe delay, which is about 6.9 ns
-    // at ss_hot on the drawn line. Conversions then pace at about 12 ns, set by the valid
-    // synchroniser. The width stays a whole number of GRID steps, so the falling edges keep
-    // the phase of the rising ones.
+    // Start and stop fall on the first GRID step at least STROBE_HOLD after the measurement
+    // strobe, so the pulse covers the resolving time (33 t1 plus the strobe delay, about
+    // 6.9 ns at ss_hot on the drawn line) at every corner, and never lasts over PULSE_WIDTH.
+    // A whole number of GRID steps keeps the falling edges at the phase of the rising ones.
     localparam real PULSE_WIDTH    = 8_000.0;
+    localparam real STROBE_HOLD    = 500.0;
     // Both lines must be low at every stage between conversions, and a stage sees the falling
     // start edge up to 31 LSB (1.94 ns) after the falling stop edge.
     localparam real LOW_TIME       = 3_000.0;
+    // valid moves by a few ps against clk, which must not cost a whole GRID step
+    localparam real GRID_SLACK     = 50.0;
     // The clk input changes every 1 ns, and a driver edge placed a few ps before such an input
     // event was lost in d_cosim. Every conversion therefore starts a whole number of GRID steps
     // plus 500 ps after locked or valid rose, which keeps its start edges 500 ps and the stop
     // edges of every planned interval at least 114 ps off that grid.
     localparam real VALID_TO_START = 500.0;
     localparam real GRID           = 1_000.0;
-    localparam real LOCK_WAIT      = 4_500.0;
-    localparam real IDLE_TIME      = 20_000.0;
+    localparam real LOCK_WAIT      = 500.0;
+    // three replica decisions, each with its pump pulse
+    localparam real IDLE_TIME      = 12_000.0;
     localparam real LOCK_TIMEOUT   = 800_000.0;
     localparam real VALID_TIMEOUT  = 40_000.0;
     localparam real POLL_STEP      = 100.0;
@@ -117,6 +122,9 @@ module tdc_driver (
     always @(posedge stop_fb)  stop_rise_seen  = $realtime;
     always @(negedge stop_fb)  stop_fall_seen  = $realtime;
 
+    real strobe_seen = -1.0;
+    always @(posedge strobe) strobe_seen = $realtime;
+
     function automatic bit near(input real seen, input real wanted);
         return seen >= wanted && seen <= wanted + EDGE_SLACK;
     endfunction
@@ -124,6 +132,7 @@ module tdc_driver (
     // One conversion
     real last_fall    = -1.0e9;
     real placed_start = 0.0;
+    real width        = PULSE_WIDTH;
     bit  failed     = 1'b0;
 
     task automatic convert(input string kind, input real x, output int result,
@@ -136,7 +145,7 @@ module tdc_driver (
                 return;
             $display("tdc_retry kind=%s x_ps=%.3f attempt=%0d start_rise_ps=%.3f stop_rise_ps=%.3f start_fall_ps=%.3f stop_fall_ps=%.3f",
                      kind, x, attempt, start_rise_seen - placed_start, stop_rise_seen - placed_start - x,
-                     start_fall_seen - placed_start - PULSE_WIDTH, stop_fall_seen - placed_start - x - PULSE_WIDTH);
+                     start_fall_seen - placed_start - width, stop_fall_seen - placed_start - x - width);
             release_lines();
         end
         $display("tdc_error misplaced_edges kind=%s x_ps=%.3f", kind, x);
@@ -169,31 +178,43 @@ module tdc_driver (
         if (earliest < $realtime)
             earliest = $realtime;
         t_start = grid_time + VALID_TO_START
-                  + $ceil((earliest - grid_time - VALID_TO_START) / GRID - 1.0e-6) * GRID;
+                  + $ceil((earliest - grid_time - VALID_TO_START - GRID_SLACK) / GRID) * GRID;
         if (x < 0.0)
             t_start = t_start - x;
         count_before = valid_count;
 
-        // Edges
+        // Rising edges
         if (x >= 0.0) begin
             #(t_start - $realtime) start = 1'b1;
             #(x) stop = 1'b1;
-            #(PULSE_WIDTH - x) start = 1'b0;
-            #(x) stop = 1'b0;
         end else begin
             #(t_start + x - $realtime) stop = 1'b1;
             #(-x) start = 1'b1;
-            #(PULSE_WIDTH + x) stop = 1'b0;
-            #(-x) start = 1'b0;
         end
         t_stop = t_start + x;
         placed_start = t_start;
-        last_fall = (x > 0.0 ? t_stop : t_start) + PULSE_WIDTH;
+
+        // Falling edges after the strobe
+        while (strobe_seen <= t_start && $realtime < t_start + PULSE_WIDTH - STROBE_HOLD)
+            #(POLL_STEP);
+        width = PULSE_WIDTH;
+        if (strobe_seen > t_start)
+            width = $ceil((strobe_seen + STROBE_HOLD - t_start) / GRID - 1.0e-6) * GRID;
+        if (width > PULSE_WIDTH)
+            width = PULSE_WIDTH;
+        if (x >= 0.0) begin
+            #(t_start + width - $realtime) start = 1'b0;
+            #(x) stop = 1'b0;
+        end else begin
+            #(t_stop + width - $realtime) stop = 1'b0;
+            #(-x) start = 1'b0;
+        end
+        last_fall = (x > 0.0 ? t_stop : t_start) + width;
 
         // The buffered edges come back a few tens of ps later.
         #(FEEDBACK_WAIT);
         placed = near(start_rise_seen, t_start) && near(stop_rise_seen, t_stop)
-                 && near(start_fall_seen, t_start + PULSE_WIDTH) && near(stop_fall_seen, t_stop + PULSE_WIDTH)
+                 && near(start_fall_seen, t_start + width) && near(stop_fall_seen, t_stop + width)
                  && (stop_rise_seen - start_rise_seen - x) < INTERVAL_SLACK
                  && (stop_rise_seen - start_rise_seen - x) > -INTERVAL_SLACK;
 
@@ -215,8 +236,8 @@ module tdc_driver (
         end else begin
             result = valid_code;
             beyond = valid_overflow;
-            $display("tdc_conv kind=%s x_ps=%.3f code=%0d overflow=%0d t_start_ns=%.4f t_valid_ns=%.4f",
-                     kind, x, result, beyond, t_start / 1000.0, valid_time / 1000.0);
+            $display("tdc_conv kind=%s x_ps=%.3f code=%0d overflow=%0d t_start_ns=%.4f t_valid_ns=%.4f width_ns=%.1f",
+                     kind, x, result, beyond, t_start / 1000.0, valid_time / 1000.0, width / 1000.0);
         end
     endtask
 
@@ -281,7 +302,9 @@ module tdc_driver (
                      low, low_code, high, high_code);
         end else begin
             while (high - low > EDGE_WIDTH) begin
-                middle = (low + high) / 2.0;
+                // Each delay is rounded to the 1 fs precision on its own, so a midpoint with a
+                // half fs could stretch a pulse by 1 fs. Midpoints stay on the fs grid.
+                middle = $floor((low + high) * 500.0 + 0.5) / 1000.0;
                 convert("bisect", middle, result, beyond);
                 if (failed)
                     return;

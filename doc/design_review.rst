@@ -53,7 +53,8 @@ Review of the plan
    * - The main bench's CPU time was underestimated.
      - serious
      - The bench runs with trapezoidal integration and KLU, no planted fault reruns it, and the
-       simulated time was cut (early release, bracketed bisection, 8 ns pulses).
+       simulated time was cut (early release, bracketed bisection, pulses that end 0.5 ns
+       after the strobe, 12 ns of idle). The lock phase still takes about half of each run.
      - The CPU times recorded in the README from the CI run.
    * - A stopped clock held the pump on and kept ``locked`` high.
      - serious
@@ -160,7 +161,10 @@ Review of the first cut and of the changed plan
      - moderate
      - The negative values were the supply ramp, the replica latch turning over after the stop
        pulse ends, and ties resolving after the strobe. The margins now count only the output
-       that each strobe reads, for the decisions that it reads.
+       that each strobe reads, for the decisions that it reads. The replica margin pairs each
+       strobe with the stop chain end that fires it, and leaves out races whose end edges lie
+       within a quarter LSB of each other, because those resolve late by nature and may read
+       either way. Near lock almost every decision is such a race, and their count is printed.
      - ``capture_margin_ps`` and ``capture_margin_meas_ps`` in ``tdc_tran`` at every corner.
    * - Datasheet figures had gone stale.
      - minor
@@ -180,7 +184,11 @@ Review of the first cut and of the changed plan
    * - The loop delay sets TRACK's limit and the dither.
      - serious
      - The sequencer's blanking and its TRACK and LOCKED limits follow from a loop delay of 6
-       decisions, and the gear-1 step is about 2 ps.
+       decisions. The gear-1 step was meant to be about 2 ps, but the pump's tail makes it
+       0.73 mV up and 0.56 mV down at tt (``make pump_step``), about 3.5 and 2.7 ps, and spreads
+       it over about 2.5 decisions. A loop delay of 3 timed out at ss_hot for that reason (see
+       the failure notes, "Pump step goes on after the pulse" and "Loop delay of 3 decisions
+       timed out at ss_hot"). The pump repair is open.
      - ``loop_delay_decisions`` and ``lock_error`` in ``tdc_tran``, and the logic tests with a
        delayed plant.
    * - A tap on one stage puts a step into both lines.

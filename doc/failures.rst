@@ -255,3 +255,20 @@ and lock time rows already include it, and the step settles within about 10 ns, 
 clock still leaves ``vctrl`` where the last decision put it. It is not fixed. A pump that
 steers each source's current between ``vctrl`` and a node held at ``vctrl`` would keep the
 source nodes still and the step at its nominal size.
+
+We tried one cheaper repair by hand at tt, with the gear-1 switches moved to the drain side of
+their sources (a copy of the ``make pump_step`` deck, not committed). The tail fell to 0.09 mV
+each way, but the step became 0.59 mV up and 0.40 mV down, because the drain node now shares its
+charge with ``vctrl`` when the switch closes. That is no better balanced, so it was not taken.
+
+Loop delay of 3 decisions timed out at ss_hot
+---------------------------------------------
+
+``tdc_tran`` measures 1 to 2 decisions from a reversal to the first decision that moves the
+other way, so we tried the sequencer with a loop delay of 3 (blanking of 3 decisions, TRACK limit
+48, LOCKED limit 16) to flag lock sooner. At ss_hot (``signoff sim signoff/tdc.toml tdc_tran
+--corner ss_hot``) the loop was released again at 391.5 ns after a time-out and only locked at
+667.5 ns, and at tt it locked 40 ns later than before. The figure counts only the first decision
+that sees a step, while the pump tail above spreads each gear-1 step over about 2.5 decisions, so
+the loop dithers with a period of about 8 decisions (``vctrl`` at ss_cold). The sequencer keeps
+its loop delay of 6 decisions until the pump is repaired.

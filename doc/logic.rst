@@ -97,7 +97,7 @@ read as code 31 with overflow.
 The captured sample stays in its register for at least two ``clk`` cycles before it is read,
 so the path from the strobe register into ``code`` and ``overflow`` is a crossing that the flow
 should time as a multicycle or false path, with ``strobe`` as its own asynchronous clock.
-Strobes must come at least four ``clk`` cycles apart (the driver keeps about 12 ns). The
+Strobes must come at least four ``clk`` cycles apart (the driver keeps 10 ns or more). The
 strobe-domain flops are reset by the synchronised reset, which is safe because no conversion
 runs until the loop is locked.
 
@@ -179,16 +179,22 @@ Note that ngspice can stop the smoke deck with "Timestep too small" at ``vss#bra
 with a tstep of 5 ps (also with ``method=gear`` and ``reltol=1e-4``) and with 33 ps, while 20,
 25, 40, 50 and 100 ps ran through. The deck uses 50 ps.
 
-The driver waits 4.5 ns after ``locked`` rises and idles 20 ns, so that the idle power is taken
-locked and clear of conversions. It then converts the zero interval, bisects the first code
-edge from a bracket of 0 to 125 ps (widened by 125 ps at most three times if the edge lies
-outside) to 2 ps or less, reads the intervals 100, 357, 614, 871, 1129, 1386, 1643 and 1900 ps,
-reads 2300 ps (which must overflow) and raises ``done``. Each conversion raises ``start`` at t0
-and ``stop`` at t0 + x and holds both high for 8 ns, which covers the drawn line's resolving time
-at ss_hot. The next one starts once ``valid`` has risen and both lines have been low for 3 ns, a
-whole number of 1 ns steps plus 500 ps after ``locked`` or the last ``valid``, so that no driver
-edge falls next to a ``clk`` event. A conversion whose edges did not reach the pins where
-planned is repeated, at most three times, with a ``tdc_retry`` line that names the edge.
+The driver waits 0.5 ns after ``locked`` rises and idles 12 ns (three replica decisions, each
+with its pump pulse), so that the idle power is taken locked and clear of conversions. It then
+converts the zero interval, bisects the first code edge from a bracket of 0 to 125 ps (widened by
+125 ps at most three times if the edge lies outside) to 2 ps or less, reads the intervals 100,
+357, 614, 871, 1129, 1386, 1643 and 1900 ps, reads 2300 ps (which must overflow) and raises
+``done``. Each conversion raises ``start`` at t0 and ``stop`` at t0 + x and holds both high for
+the same whole number of ns, which ends at least 500 ps after the measurement ``strobe`` and is
+8 ns at most. The pulse therefore covers the resolving time at every corner, about 6 ns at tt and
+8 ns at ss_hot. The next conversion starts once ``valid`` has risen and both lines have been low
+for 3 ns, on a whole number of 1 ns steps plus 500 ps after ``locked`` or the last ``valid``, so
+that no driver edge falls next to a ``clk`` event. Because ``valid`` moves by a few ps against
+``clk``, the low time may come out up to 50 ps short rather than cost a whole step. A conversion
+whose edges did not reach the pins where planned is repeated, at most three times, with a
+``tdc_retry`` line that names the edge. Bisection midpoints are kept on the 1 fs grid of the
+simulation, because Icarus rounds every delay on its own and a midpoint with half a fs made
+one pulse 1 fs longer than the other.
 If ``locked`` has not risen 800 ns after ``rst_n``, the driver reports it and raises ``done``.
 Each event is printed on one line:
 
@@ -203,8 +209,8 @@ Each event is printed on one line:
      - ``locked`` rises
    * - ``tdc_event unlock t_ns=T``
      - ``locked`` falls
-   * - ``tdc_conv kind=K x_ps=X code=C overflow=O t_start_ns=T t_valid_ns=V``
-     - a conversion is read (K is zero, bisect, interval or beyond)
+   * - ``tdc_conv kind=K x_ps=X code=C overflow=O t_start_ns=T t_valid_ns=V width_ns=W``
+     - a conversion is read (K is zero, bisect, interval or beyond, W the pulse width)
    * - ``tdc_edge low_ps=L high_ps=H x_ps=X``
      - the bisection ends, with X the middle of the last bracket
    * - ``tdc_event idle from_ns=F to_ns=T``

@@ -35,7 +35,7 @@ DRIVER_LINES = {
     "idle": re.compile(rf"tdc_event idle from_ns=({NUMBER}) to_ns=({NUMBER})"),
     "conv": re.compile(
         rf"tdc_conv kind=(zero|bisect|interval|beyond) x_ps=({NUMBER}) code=(\d+) "
-        rf"overflow=([01]) t_start_ns=({NUMBER}) t_valid_ns=({NUMBER})"),
+        rf"overflow=([01]) t_start_ns=({NUMBER}) t_valid_ns=({NUMBER}) width_ns=({NUMBER})"),
     "edge": re.compile(rf"tdc_edge low_ps=({NUMBER}) high_ps=({NUMBER}) x_ps=({NUMBER})"),
     "error": re.compile(r"tdc_error (\w+)(?: \w+=\S+)*"),
     "retry": re.compile(rf"tdc_retry kind=(zero|bisect|interval|beyond) x_ps=({NUMBER}) attempt=(\d+)"
@@ -161,12 +161,13 @@ def check_sequence(driver, code_tolerance, edge_tolerance_ps):
     assert idle_to - idle_from == pytest.approx(driver_parameter("IDLE_TIME") / 1000.0, abs=1e-4)
     assert starts[0] >= idle_to - 1e-4
 
-    # Pacing: every line low for LOW_TIME between conversions, and the code read first
-    width_ns = driver_parameter("PULSE_WIDTH") / 1000.0
-    low_ns = driver_parameter("LOW_TIME") / 1000.0
+    # Pacing: every line low for LOW_TIME, less the grid slack, between conversions, and the code read first
+    widths = [float(record[7]) for record in conversions]
+    assert all(0 < width <= driver_parameter("PULSE_WIDTH") / 1000.0 for width in widths), widths
+    low_ns = (driver_parameter("LOW_TIME") - driver_parameter("GRID_SLACK")) / 1000.0
     for index in range(1, len(conversions)):
         first_rise = starts[index] + min(x_ps[index], 0.0) / 1000.0
-        last_fall = starts[index - 1] + max(x_ps[index - 1], 0.0) / 1000.0 + width_ns
+        last_fall = starts[index - 1] + max(x_ps[index - 1], 0.0) / 1000.0 + widths[index - 1]
         assert first_rise >= last_fall + low_ns - 1e-4, index
         assert first_rise >= valids[index - 1] + driver_parameter("VALID_TO_START") / 1000.0 - 1e-4
         # the grid restarts at every valid, whose phase against clk moves by a few ps
@@ -203,7 +204,7 @@ def check_sequence(driver, code_tolerance, edge_tolerance_ps):
 
     # done after the last code
     assert float(events[-1][2]) >= valids[-1]
-    assert float(events[-1][2]) >= starts[-1] + BEYOND_PS / 1000.0 + width_ns
+    assert float(events[-1][2]) >= starts[-1] + BEYOND_PS / 1000.0 + widths[-1]
     return conversions
 
 

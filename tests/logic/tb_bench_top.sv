@@ -74,21 +74,31 @@ module tb_bench_top;
     real start_rise = 0.0, stop_rise = 0.0, start_fall = 0.0, stop_fall = 0.0;
     int  conversions = 0;
 
+    // Both pins stay high for the driver's width, a whole number of ns that ends at least
+    // STROBE_HOLD after the strobe and lasts PULSE_WIDTH at most.
+    real strobe_rise = 0.0;
+    always @(posedge strobe) strobe_rise = $realtime;
+
+    task automatic check_width(input string name, input real high);
+        verify(high > top.driver.width - 0.001 && high < top.driver.width + 0.001
+               && high < PULSE_WIDTH + 0.001 && start_rise + high > strobe_rise + top.driver.STROBE_HOLD - 0.001
+               && $floor(high / 1000.0 + 0.5) * 1000.0 - high < 0.001 && high - $floor(high / 1000.0 + 0.5) * 1000.0 < 0.001,
+               $sformatf("%s stays high %.3f ns, the driver's width after the strobe", name, high / 1000.0));
+    endtask
+
     always @(posedge stop) stop_rise = $realtime;
 
     always @(negedge stop) if ($realtime > 0.0) begin
         stop_fall = $realtime;
         // a short pulse is the driver bringing a stuck net low, not a conversion
         if (stop_fall - stop_rise > 1000.0)
-            verify(stop_fall - stop_rise > PULSE_WIDTH - 0.001 && stop_fall - stop_rise < PULSE_WIDTH + 0.001,
-                   $sformatf("stop stays high %.3f ns", PULSE_WIDTH / 1000.0));
+            check_width("stop", stop_fall - stop_rise);
     end
 
     always @(negedge start) if ($realtime > 0.0) begin
         start_fall = $realtime;
         if (start_fall - start_rise > 1000.0)
-            verify(start_fall - start_rise > PULSE_WIDTH - 0.001 && start_fall - start_rise < PULSE_WIDTH + 0.001,
-                   $sformatf("start stays high %.3f ns", PULSE_WIDTH / 1000.0));
+            check_width("start", start_fall - start_rise);
     end
 
     always @(posedge start) begin
