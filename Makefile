@@ -114,9 +114,15 @@ pump_step: build/sim/cells.inc
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Both runs start together, so that the drawn line's checks run beside tdc_tran instead of
+# ahead of it. The line's report is printed after the whole circuit's.
 signoff: all layout
-	signoff run signoff/tdc_line.toml
-	signoff run signoff/tdc.toml
+	@mkdir -p build
+	signoff run signoff/tdc_line.toml > build/signoff_tdc_line.log 2>&1 & line=$$!; \
+	signoff run signoff/tdc.toml; circuit=$$?; \
+	wait $$line; drawn=$$?; \
+	cat build/signoff_tdc_line.log; \
+	test $$circuit -eq 0 -a $$drawn -eq 0
 
 check: test signoff
 
