@@ -14,3 +14,9 @@ def square(time, rises, width, vdd=VDD, ramp=RAMP):
         down = np.clip((time - rise - width) / ramp + 0.5, 0, 1)
         wave = np.maximum(wave, vdd * (up - down))
     return wave
+
+
+def step(time, moment, rising, vdd=VDD, ramp=RAMP):
+    """One ramp edge at moment, rising from 0 to vdd or falling from vdd to 0."""
+    share = np.clip((time - moment) / ramp + 0.5, 0, 1)
+    return vdd * (share if rising else 1 - share)

@@ -5,24 +5,17 @@ from tdc import clock_stop
 from tdc.clock_stop import ClockStopError
 from tdc.waves import Waves
 
-from synthetic import square
+from synthetic import VDD, square, step
 
 NS = 1e-9
 PS = 1e-12
-VDD = 1.2
 PERIOD = 2 * NS
-RAMP = 20 * PS
 STOP_DELAY = 5 * NS
 STROBE = 300 * PS
 PULSE_DELAY = 350 * PS
 PULSE_WIDTH = 1.2 * NS
 FIRST = 1 * NS
 LOCKED = 30 * NS
-
-
-def step(time, moment, rising):
-    share = np.clip((time - moment) / RAMP + 0.5, 0, 1)
-    return VDD * (share if rising else 1 - share)
 
 
 def pulses(time, rises, widths):

@@ -4,20 +4,12 @@ import pytest
 from tdc import lock_start
 from tdc.waves import Waves
 
-from synthetic import square
+from synthetic import VDD, square, step
 
 NS = 1e-9
 PS = 1e-12
-VDD = 1.2
 PERIOD = 2 * NS
-RAMP = 20 * PS
 STOP_DELAY = 5 * NS
-
-
-
-def step(time, moment, rising):
-    share = np.clip((time - moment) / RAMP + 0.5, 0, 1)
-    return VDD * (share if rising else 1 - share)
 
 
 def lock_waves(ratios, release=20 * NS, locked=None, swallowed=0):
