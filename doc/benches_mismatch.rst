@@ -55,12 +55,11 @@ The script prints these figures.
 Results
 -------
 
-The run ``signoff sim signoff/tdc.toml tdc_mismatch -j 2`` took the 20 fixed-seed samples (seeds
-1 to 20) at tt on the schematic netlists. Every sample locked. That run still started the search
-at 0.75 V and 0.85 V, which had bracketed the lock before ``bias_mirror`` became a 1:2 mirror, so
-each sample took 6 transients and 346 to 398 s of ngspice CPU on one core. With the present
-starting points, a rerun of seeds 1 and 2 (``--corner tt --samples 2``) locks in 4 transients and
-about 255 s a sample, and its figures agree with the full run within 0.004 LSB and 0.001%.
+The CI check (``.ci/run`` in a clean clone, commit 4bca3a1) took the 20 fixed-seed samples
+(seeds 1 to 20) at tt on the schematic netlists. Every sample locked, 19 of them with two
+replica runs and one with three, so each sample took three or four transients and 102 to 153 s
+of ngspice CPU on one core while the rest of CI ran beside it. Alone, with two samples at once,
+a sample takes 86 to 89 s.
 
 .. list-table:: 20 samples at tt, schematic
    :header-rows: 1
@@ -71,48 +70,42 @@ about 255 s a sample, and its figures agree with the full run within 0.004 LSB a
      - Greatest
      - Limit
    * - ``vctrl_lock_v``
-     - 0.5743
-     - 0.5808
-     - 0.5860
+     - 0.5626
+     - 0.5734
+     - 0.5882
      -
    * - ``t1_ps``
-     - 203.24
-     - 204.62
-     - 205.96
+     - 153.30
+     - 154.78
+     - 155.98
      -
    * - ``t2_ps``
-     - 140.81
-     - 141.89
-     - 142.97
+     - 91.99
+     - 92.48
+     - 92.97
      -
    * - ``inl_max_lsb``
-     - 0.208
-     - 0.449
-     - 1.013
+     - 0.115
+     - 0.309
+     - 0.601
      - at most 1
    * - ``stage_dnl_max_lsb``
-     - 0.124
-     - 0.170
-     - 0.236
+     - 0.051
+     - 0.092
+     - 0.135
      -
    * - ``gain_error_pct``
-     - 0.016
-     - 1.169
-     - 3.034
+     - 0.156
+     - 0.704
+     - 1.750
      - at most 3
 
-Both rows are missed, each by one sample: the INL is 1.013 LSB at sample 13, and the gain error
-is 3.03% at sample 6. The cause is stage mismatch. Pooled over both lines of all 20 samples, tR
-varies by 4.5 ps (one sigma) from stage to stage, where the start chain stage gives 3.6 ps and
-the stop chain stage 2.6 ps. The architecture allows 2 ps for the whole stage (Budgets, stage
-mismatch). The signed gain error has a sigma of 1.4% over the samples, and most of the INL is
-this gain error, which the last code edge carries in full. Note that the stop chain stage alone
-is above the budget, so the small switching and load devices of both buffers matter and not only
-the starving NMOS.
+Both rows are met, with the worst of each at sample 13. They do not reach the margin that we
+aim for (0.5 LSB and 1.5%). Most of the INL is gain error, which the last code edge carries in
+full, so the two move together. Stage mismatch of the delay path is the cause, and reducing it
+further is open.
 
-While the edges run through both lines at once, ``vbn`` rises by up to 3.2 mV and dips by up to
-1.0 mV. On one locked sample, a run at reltol 1e-5 with 2 ps steps read the replica 32(t1 - t2)
-0.1% lower than the bench setting does, and moved ``inl_max_lsb`` by 0.017 LSB and
-``gain_error_pct`` by 0.004%. Signoff runs this bench at tt only. The other corners were run once
-without mismatch on an earlier version of the cells, to check the search and the transient
-length, and are not recorded here.
+While the edges run through both lines at once, ``vbn`` moves by a few mV. On one locked sample
+of an earlier version of the bench, a run at reltol 1e-5 with 2 ps steps read the replica
+32(t1 - t2) 0.1% lower than the bench setting does, and moved ``inl_max_lsb`` by 0.017 LSB and
+``gain_error_pct`` by 0.004%. Signoff runs this bench at tt only.

@@ -149,22 +149,22 @@ an estimate from ``.noise``.
      - 8
    * - ``interval_error_lsb`` (extracted line)
      - 1
+     - 0.44
      - 0.49
-     - 0.52
-     - 0.55
-     - 0.52
+     - 0.43
+     - 0.48
    * - ``lock_error_pct``
      - 2
      - 0.49
-     - 0.64
-     - 0.99
-     - 0.50
+     - 0.58
+     - 0.92
+     - 0.41
    * - ``lock_offset_pct``
      -
-     - -0.02
-     - 0.11
+     - -0.09
+     - 0.20
      - 0.45
-     - -0.15
+     - -0.08
    * - ``lock_cycles``
      - 150
      - 88
@@ -179,10 +179,10 @@ an estimate from ``.noise``.
      -
    * - ``launch_skew_ps``
      -
-     - 0.22
-     - 0.06
-     - 0.70
-     - 0.22
+     - 0.17
+     - -0.01
+     - 0.71
+     - 0.25
    * - ``loop_delay_decisions``
      -
      - 2
@@ -193,14 +193,14 @@ an estimate from ``.noise``.
      -
      - 399
      - 631
-     - 541
-     - 276
+     - 539
+     - 277
    * - ``capture_margin_ps`` (replica end capture)
      -
-     - -60
-     - -220
-     - -296
-     - -41
+     - 158
+     - 235
+     - 141
+     - 108
    * - ``jitter_ps``
      - 6
      - 1.93
@@ -226,14 +226,20 @@ an estimate from ``.noise``.
      - 5.86
      - 3.68
 
-Over the 20 fixed-seed mismatch samples at tt, the worst INL is 0.68 LSB (limit 1) and the worst
-gain error 2.19% (limit 3). Power is specified at tt only. The 2.3 ns interval read overflow at
-every corner.
+Over the 20 fixed-seed mismatch samples at tt, the worst INL is 0.60 LSB (limit 1) and the worst
+gain error 1.75% (limit 3). Power is specified at tt only. The 2.3 ns interval read overflow at
+every corner. Three figures meet their limits without the margin that we aim for: the lock time
+at ff_cold (118 cycles against an aim of 100), the INL (aim 0.5 LSB) and the gain error (aim
+1.5%).
 
-The replica's capture margin is negative at every corner. Its closest case in the ss_cold run of
-the same circuit before the last detector change was a decision at 32 (t1 - t2) = 0.999 T, a tie
-that the end arbiter resolves late and that either reading serves. The figure does not yet leave
-such ties out, and the CI runs' closest cases were not read one by one.
+The replica capture margin pairs each strobe with the stop chain end that fires it and leaves
+out races whose end edges lie within a quarter LSB of each other (53, 81, 73 and 44 decisions at
+tt, ss_hot, ss_cold and ff_cold in the runs of ``signoff sim`` of the same circuit), which
+resolve late by nature and may read either way. Its closest cases are decisions at 1.008 T to
+1.014 T during the approach to lock, and at ss_cold the first decision after the supply ramp.
+The direction sweep's own end margin (``capture_margin_end_ps`` of ``tdc_dir``, which leaves
+out races within 10 ps of T) is -67 ps at tt and -5 ps at ff_cold, with no decision read the
+wrong way. Those two cases have not been read one by one yet.
 
 A whole-loop run at tt outside CI (``make lock_floor``, schematic line) held ``vctrl`` at 0 V
 through the preset, so the loop started at the bias floor with 32 (t1 - t2) = 2.35 T. It came
@@ -279,6 +285,6 @@ decision at 0.991 T against 0.996 to 1.002 T before the stop.
 .. figure:: lock_ss_cold.png
 
    Lock at ss_cold: ``vctrl``, ``vbn`` and ``32 (t1 - t2) / T`` of the replica line, from
-   ``signoff sim signoff/tdc.toml tdc_tran --corner ss_cold`` (schematic line) of the present
+   ``signoff sim signoff/tdc.toml tdc_tran --corner ss_cold`` (extracted line) of the present
    circuit, drawn by ``scripts/plot_lock.py`` from its run folder. The loop settles within 2% of
    T at 146 ns and flags lock at 255.5 ns.

@@ -32,7 +32,7 @@ both lines. The line is drawn in Magic, and the main benches simulate the extrac
 ## Results
 
 All figures below come from one run of the whole CI check (`.ci/run`) in a clean clone of this
-repository, which ran `signoff run signoff/tdc_line.toml` (SIGNOFF PASS) and
+repository at commit 4bca3a1, which ran `signoff run signoff/tdc_line.toml` (SIGNOFF PASS) and
 `signoff run signoff/tdc.toml` (SIGNOFF OPEN, with only the unbuilt model, logic bench and
 flow open). `tdc_tran` simulates the extracted layout of both lines with the rest of the core as
 schematic, the intervals row judges that extracted line, `tdc_mismatch` and `tdc_noise` run
@@ -41,17 +41,17 @@ on the schematic, and the jitter is an estimate from .noise.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Intervals read within 1 LSB (`codes_read`) | 8 | 8 | 8 | 8 | 8 |
-| Worst interval error, extracted line (`interval_error_lsb`) | 1 LSB | 0.49 | 0.52 | 0.55 | 0.52 |
-| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 0.49 | 0.64 | 0.99 | 0.50 |
-| Lock offset, mean of the last 40 (`lock_offset_pct`) | | -0.02 | 0.11 | 0.45 | -0.15 |
+| Worst interval error, extracted line (`interval_error_lsb`) | 1 LSB | 0.44 | 0.49 | 0.43 | 0.48 |
+| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 0.49 | 0.58 | 0.92 | 0.41 |
+| Lock offset, mean of the last 40 (`lock_offset_pct`) | | -0.09 | 0.20 | 0.45 | -0.08 |
 | Lock time (`lock_cycles`) | 150 cycles | 88 | 86 | 53 | 118 |
 | Power at 10 MHz (`power_mw`) | 5 mW | 2.62 | | | |
 | End-of-line jitter, estimate from .noise (`jitter_ps`) | 6 ps | 1.93 | 2.73 | 2.10 | 1.49 |
 | Detector decisions pumping the wrong way (`dir_wrong_points`) | 0 | 0 | 0 | 0 | 0 |
 | Bias lag (`bias_lag_ns`) | 4 ns | 2.84 | 3.71 | 2.67 | 2.27 |
 | Start chain transit at lock, extracted line (`transit_ns`) | 7.5 ns | 4.64 | 6.44 | 5.86 | 3.68 |
-| INL, worst of 20 mismatch samples (`inl_max_lsb`) | 1 LSB | 0.68 | | | |
-| Gain against the replica, worst of 20 (`gain_error_pct`) | 3% | 2.19 | | | |
+| INL, worst of 20 mismatch samples (`inl_max_lsb`) | 1 LSB | 0.60 | | | |
+| Gain against the replica, worst of 20 (`gain_error_pct`) | 3% | 1.75 | | | |
 
 The 2.3 ns interval read overflow at every corner. The planted faults (a one-unit `vbn`
 diode, a via left out of the drawn line) were caught by the `bias_lag` row and by LVS. The
@@ -115,15 +115,18 @@ machine.
 
 | Run | CPU | Wall | How it was measured |
 |---|---|---|---|
-| CI, whole (`.ci/run` in a clean clone) | 320 min | 97 min | `time bash .ci/run` |
-| `tdc_tran`, one corner | 41 min for 464 ns simulated | 45 min | `signoff sim ... tdc_tran --corner ss_cold` on the same circuit before the last detector change, with other runs beside it |
-| `tdc_mismatch`, one sample | 200 to 215 s | | the 20-sample run `signoff sim signoff/tdc.toml tdc_mismatch -j 2`, with other runs beside it |
+| CI, whole (`.ci/run` in a clean clone) | 266 min | 77 min | `time bash .ci/run` at commit 4bca3a1, with one other `tdc_tran` run beside it for its first 7 minutes |
+| `tdc_tran`, one corner | 48, 39, 36 and 76 min at tt, ss_hot, ss_cold and ff_cold, for 490, 606, 476 and 552 ns | 48 to 78 min | `signoff sim signoff/tdc.toml tdc_tran --corner NAME`, the four corners at once |
+| `tdc_mismatch`, one sample | 102 to 153 s in CI, 86 to 89 s with two samples at once | | the CI run, and `signoff sim signoff/tdc.toml tdc_mismatch --samples 3 -j 2` |
 | `tdc_dir`, one corner | 195 to 290 s | | `signoff sim ... tdc_dir --corner NAME` |
-| `tdc_line_transit`, one corner | 88 to 130 s | | `signoff run signoff/tdc_line.toml` |
+| `tdc_line_transit`, one corner | 79 to 130 s | | `signoff run signoff/tdc_line.toml` and the crossings |
 | `tdc_noise`, `tdc_bias_lag`, one corner | under 30 s | | `signoff sim` |
-| `make clock_stop` at tt, outside CI | 30 min for 418 ns simulated | 30 min | `time make clock_stop`, with other runs beside it |
+| `make clock_stop` | 30 min for 418 ns | | `time make clock_stop` |
 
-The CI run misses its budget of 50 minutes on 8 cores and 200 CPU minutes. `tdc_tran` ran 488
-to 618 ns a corner in CI (the driver's `done` event), well past the 400 ns it is aimed at, and
-the 20 mismatch samples take about 70 CPU minutes. A 2-core machine would need about 160
-minutes for this CI, past CI's 120-minute limit.
+The CI run misses its budget of 50 minutes on 8 cores and 200 CPU minutes. `tdc_tran` is most
+of it. Each corner spends 216 to 330 ns from release to the lock flag, because the flag waits
+for four reversals of a dither that the charge pump's step tail slows down, and ff_cold costs
+about 8 CPU seconds a simulated ns against 3.9 to 5.8 at the other corners. Shorter pulses at the
+fast corners, 12 ns of idle and a mismatch search that runs the replica alone took off what the
+bench itself could give. A 2-core machine would need about 135 minutes for this CI, past CI's
+120-minute limit. The pump repair and a faster acquisition at ff_cold are the open steps.
