@@ -180,8 +180,8 @@ def main():
 
     # Conversion
     # Both lines take one edge, as in a conversion, and the measurement line is read against
-    # the replica of the same run. Their edges move vbn together by a few mV, which makes both
-    # about 0.3% slower than the replica alone.
+    # the replica of the same run. Their edges move vbn together by a few mV, which shifts both
+    # by about 0.3% from the replica alone.
     locked = search.points[-1][0]
     timing, vbn = simulate(folder, paths, vdd, locked, "conversion", ["replica", "measurement"])
     print(f"conversion: vctrl {locked:.6f} V, replica 32(t1 - t2) {timing['replica'].span * 1e12:.2f} ps, "

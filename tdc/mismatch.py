@@ -96,8 +96,7 @@ def gain_error_pct(measurement, replica):
 
 def figures(measurement, replica, vctrl):
     """Figures of the measurement line, with the LSB that the replica sets in the same run."""
-    if replica.span <= 0:
-        raise MeasureError(f"replica 32(t1 - t2) is {replica.span * 1e12:.1f} ps, not positive")
+    gain = gain_error_pct(measurement, replica)
     lsb = replica.span / STAGES
     return {
         "vctrl_lock_v": vctrl,
@@ -105,7 +104,7 @@ def figures(measurement, replica, vctrl):
         "t2_ps": measurement.t2 * 1e12,
         "inl_max_lsb": float(np.max(np.abs(inl(measurement, lsb)))),
         "stage_dnl_max_lsb": float(np.max(np.abs(stage_dnl(measurement, lsb)))),
-        "gain_error_pct": gain_error_pct(measurement, replica),
+        "gain_error_pct": gain,
     }
 
 
