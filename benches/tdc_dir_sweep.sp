@@ -1,4 +1,4 @@
-Phase detector direction against 32(t1 - t2) of the replica, from the preset to the bias floor
+Phase detector direction against 32(t1 - t2) of the replica, from vctrl = vdd to the bias floor
 
 .include ../spice/tdc_stage.spice
 .include ../spice/tdc_line.spice
@@ -8,12 +8,14 @@ vss vss 0 0
 ibias vdd ibias 10u
 
 * vctrl schedule
-* vctrl holds the preset (vdd) until a decision has crossed the line, falls quickly to 0.85 V,
+* vctrl holds vdd, the top of the range that the pump can reach and the shortest t1, until a
+* decision has crossed the line, then falls quickly to 0.85 V,
 * where d is still below T at every corner, and then at 10 mV/ns (40 mV a decision) to 0.19 V.
 * At that rate d moves by at most about 0.2 T a decision, so stage 21 and the line end see
 * nearly the same d. Below that d is within 0.05 T of its floor value, so vctrl drops to 0
 * and holds there for the last two decisions. One schedule serves every corner, because the
-* lock points (0.45 to 0.73 V) and the knee into the floor all lie inside the slow part.
+* lock points (0.38 to 0.66 V in the tdc_tran runs) and the knee into the floor all lie inside
+* the slow part.
 * pwl() in a B source extrapolates past its last point, so the schedule ends on a flat segment.
 bvctrl vctrl_src 0 v = pwl(time, 0, {vdd}, 14n, {vdd}, 20n, 0.85, 86n, 0.19, 88n, 0, 1u, 0)
 rvctrl vctrl_src vctrl 10k

@@ -25,17 +25,54 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l4 lab=preset}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l5 lab=preset_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPP
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 30 0 0 {name=l6 lab=vctrl}
+C {devices/lab_pin.sym} 660 30 0 0 {name=l6 lab=pre_top}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l7 lab=preset_n}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l9 lab=vdd}
-T {preset switch, pulls vctrl to vdd} 600 50 0 0 0.2 0.2 {}
+T {preset switch to the divider top, wide so that it adds little to the divider} 600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RPT
+w=2u
+l=6.2u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l160 lab=pre_top}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l161 lab=vctrl}
+T {preset divider, 0.84 kOhm over 0.78 kOhm with the switches: vctrl at 0.45 to 0.47 vdd,} 1440 50 0 0 0.2 0.2 {}
+T {near lock at every corner (0.36 to 0.61 vdd), within about 1% 16 ns from 0 V, 0.6 mA in PRESET only} 1440 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 160 0 0 {name=RPB
+w=2u
+l=5.75u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1500 130 0 0 {name=l162 lab=vctrl}
+C {devices/lab_pin.sym} 1500 190 0 0 {name=l163 lab=pre_bot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 320 0 0 {name=MNP
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 290 0 0 {name=l164 lab=pre_bot}
+C {devices/lab_pin.sym} 1480 320 0 0 {name=l165 lab=preset}
+C {devices/lab_pin.sym} 1520 350 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 1520 320 0 0 {name=l167 lab=vss}
+T {preset switch to the divider bottom, wide so that it adds little to the divider} 1440 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNB
 l=2u
 w=2u

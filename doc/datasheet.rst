@@ -24,9 +24,9 @@ end capture alone would read start first, so no point but T is stable. ``bias_mi
 ``vctrl`` into a current through a degenerated NMOS, adds a floor from ``ibias``, and mirrors it
 at 1:2 into a diode of seven starver units that sets ``vbn`` for both lines.
 
-The sequencer presets ``vctrl`` to ``vdd`` (the shortest ``t1``), releases the loop in gear 64
-and steps the pump gear down at each reversal (64, 8, 1). Lock is flagged after four reversals
-in gear 1.
+The sequencer presets ``vctrl`` through a switched resistive divider to about 0.45 ``vdd``, close
+to the lock point at every corner (0.36 to 0.61 ``vdd``), releases the loop in gear 64 and steps
+the pump gear down at each reversal (64, 8, 1). Lock is flagged after three reversals in gear 1.
 
 The line is drawn in Magic (``layout/tdc_line.tcl``) and the extracted line serves as both the
 measurement and the replica line in ``tdc_tran``, so extraction shifts both alike.

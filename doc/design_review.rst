@@ -195,6 +195,16 @@ Review of the first cut and of the changed plan
      - moderate
      - Every stage carries the same tap inverter on its stop node in both lines.
      - Per-stage arrival times in ``tdc_mismatch`` (``inl``).
+   * - Acquisition from a preset at ``vdd`` took up to 50 decisions (ff_cold), most of
+       ``tdc_tran``.
+     - moderate
+     - The preset holds ``vctrl`` at about 0.45 ``vdd`` through a switched divider, within 0.18 V
+       of lock at every corner, and lock is flagged after three reversals in gear 1 (a single
+       false decision makes two). PRESET stays 16 cycles, which ``vbn`` needs from power-up
+       (see the failure notes, "Acquisition from vdd took most of tdc_tran" and "Eight preset
+       cycles released the loop before vbn settled").
+     - ``lock_cycles`` in ``tdc_tran``, ``tdc_dir`` from ``vdd`` to the floor, and the logic
+       tests (single false decision in TRACK).
    * - The CPU target did not follow from the simulated time.
      - moderate
      - The target is 35 CPU minutes a corner for ``tdc_tran``, CI within 50 minutes on 8 cores

@@ -272,3 +272,29 @@ other way, so we tried the sequencer with a loop delay of 3 (blanking of 3 decis
 that sees a step, while the pump tail above spreads each gear-1 step over about 2.5 decisions, so
 the loop dithers with a period of about 8 decisions (``vctrl`` at ss_cold). The sequencer keeps
 its loop delay of 6 decisions until the pump is repaired.
+
+Acquisition from vdd took most of tdc_tran
+------------------------------------------
+
+The sequencer preset ``vctrl`` to ``vdd``. Gear 64 moved ``vctrl`` down by 16 to 27 mV a
+decision, so the loop spent about 20 decisions (ss_cold) to 50 (ff_cold) on its way to the lock
+points at 0.38 to 0.66 V, and the lock flag came 216 to 330 ns after release in the ``tdc_tran``
+runs before this change (``signoff sim signoff/tdc.toml tdc_tran --corner NAME``). ff_cold alone
+cost 76 CPU minutes. The preset now connects a divider of two rppd resistors between two
+switches, which holds ``vctrl`` at 0.45 to 0.47 ``vdd`` at the four corners (a hand deck of
+``charge_pump`` and ``bias_mirror``), 0.05 to 0.18 V from lock. The detector reads the right way
+from ``vdd`` to the floor (``tdc_dir``), so a preset on either side of lock is safe. Lock is now
+flagged after three reversals in gear 1 instead of four, still one more than a single false
+decision makes. The flag then came 104 ns (tt), 180 ns (ss_hot) and 156 ns (ss_cold) after release.
+
+Eight preset cycles released the loop before vbn settled
+--------------------------------------------------------
+
+With the divider preset we also cut PRESET to 8 cycles, since the divider settles within about
+1% in 16 ns. From power-up ``vbn`` needs longer: at ss_hot it was 0.51 V at 20 ns and 0.63 V at
+38 ns. The first decisions after release still saw a slow line (``32 (t1 - t2)`` up to 1.24 T at
+ss_hot), so the loop pumped the wrong way in gear 64 and gear 8 then walked back over about 30
+decisions. At ff_cold the change of reading at release counted as a reversal and put the loop in
+gear 8 at once. Lock was flagged 248 ns (ss_hot) and 166 ns (ff_cold) after release, and three to
+six decisions made in PRESET, with the pump off, read stop first after their strobe. PRESET is 16
+cycles again, and decisions made in PRESET no longer count in the replica capture margin.

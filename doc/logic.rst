@@ -19,10 +19,11 @@ synchronised ``tick`` counts as one decision. The ``dir`` taken with it is the o
 the clock edge that first caught the new ``tick`` level, so it is at most one period old. A
 reversal is a decision whose ``dir`` differs from that of the decision before it.
 
-After reset or a loss of lock the sequencer holds the loop in PRESET, where the preset switch
-pulls ``vctrl`` to the shortest delay. It then releases the loop in gear 64. The first reversal
-steps the pump to gear 8, and the second reversal, made in gear 8, moves to TRACK in gear 1.
-Four reversals in gear 1 flag lock.
+After reset or a loss of lock the sequencer holds the loop in PRESET, where two switches
+connect a resistive divider that holds ``vctrl`` at about 0.45 ``vdd``, near the lock point at
+every corner. It then releases the loop in gear 64. The first reversal steps the pump to gear 8,
+and the second reversal, made in gear 8, moves to TRACK in gear 1. Three reversals in gear 1
+flag lock: a single false decision makes two.
 
 A new gear takes a while to act on the replica line (synchroniser latency, the pump pulse, the
 bias lag and the line transit), so we ignore the next six decisions after every gear change
@@ -30,11 +31,11 @@ for reversal counting. Six is the loop delay L that the sequencer is built for (
 the most seen in the first cut's runs at ss_hot. The ignored decisions still update the reference ``dir``, and the next
 reversal is judged against the last ignored one. For example, with the pattern below the
 sequencer steps to gear 8 at decision 9, ignores 10 to 15, enters TRACK at decision 17,
-ignores 18 to 23, and locks at decision 29::
+ignores 18 to 23, and locks at decision 28::
 
-    decision  1........9  10 ... 15  16 17  18 ... 23  24 25 26 27 28 29
-    dir       0 ...... 1   0 ...  0   0  1   0 ...  1   1  0  1  1  0  1
-    counted       rev      (ignored)     rev  (ignored)    rev rev    rev rev
+    decision  1........9  10 ... 15  16 17  18 ... 23  24 25 26 27 28
+    dir       0 ...... 1   0 ...  0   0  1   0 ...  1   1  0  1  1  0
+    counted       rev      (ignored)     rev  (ignored)    rev rev    rev
 
 Every state after PRESET has a time-out on decisions without a counted reversal, and each
 time-out goes back to PRESET. The counts are of decisions, not of clock cycles, so a stopped
@@ -67,7 +68,7 @@ cycles.
      - 1
      - 1
      - 0
-     - to LOCKED at the fourth reversal, to PRESET at the 96th decision without a reversal (16 L)
+     - to LOCKED at the third reversal, to PRESET at the 96th decision without a reversal (16 L)
    * - LOCKED
      - 0
      - 1
@@ -78,7 +79,8 @@ cycles.
 The first decision after release only sets the reference, and the decision counts start again
 at every counted reversal and at every state change. After reset, PRESET lasts 16 cycles from
 the synchronised release, which is 17 rising ``clk`` edges after ``rst_n`` rises. After a loss
-of lock ``preset`` is high for exactly 16 cycles. A ``tick`` edge changes the registered outputs
+of lock ``preset`` is high for exactly 16 cycles. From power-up ``vbn`` needs about 30 ns to
+settle at the preset, and eight cycles were too few (see the failure notes). A ``tick`` edge changes the registered outputs
 two periods after the first ``clk`` edge that sees it, so 4 to 6 ns later.
 
 The numbers are localparams at the top of ``rtl/tdc_sequencer.sv``. All outputs to the analog

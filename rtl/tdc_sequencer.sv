@@ -1,7 +1,7 @@
 // Lock sequencer of the delay-locked loop.
 // After reset or any loss of lock the loop sits in PRESET for 16 cycles, then acquires
 // in gear 64, steps to gear 8 at the first reversal of the phase detector and to gear 1
-// (TRACK) at the second. Four reversals in gear 1 flag lock. Every state after PRESET
+// (TRACK) at the second. Three reversals in gear 1 flag lock. Every state after PRESET
 // falls back to PRESET when too many decisions pass without a reversal.
 
 `timescale 1ns / 1ps
@@ -19,8 +19,10 @@ module tdc_sequencer (
     output logic locked
 );
 
+    // From power-up vbn needs about 30 ns to settle at the preset (the preset divider itself
+    // about 15 ns). One false decision in gear 1 makes two reversals, so lock takes three.
     localparam int PRESET_CYCLES     = 16;
-    localparam int LOCK_REVERSALS    = 4;
+    localparam int LOCK_REVERSALS    = 3;
     localparam int ACQUIRE_TIMEOUT   = 60;
 
     // Limits from the loop delay

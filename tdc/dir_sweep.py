@@ -36,10 +36,10 @@ BANDS = ((None, 1.0), (1.0, 2.0), (2.0, 4.0))
 ALWAYS = 2
 JUDGED = 4.0
 
-# vctrl within PRESET_V of vdd is the preset and below FLOOR_V the floor. A decision counts at
+# vctrl within TOP_V of vdd is the top of the control range and below FLOOR_V the floor. A decision counts at
 # the floor when it is launched at least SETTLE after vctrl got there, which allows for the
 # bias lag (at most one decision).
-PRESET_V = 0.005
+TOP_V = 0.005
 FLOOR_V = 0.005
 SETTLE = 2 * 2e-9
 FLOOR_POINTS = 2
@@ -220,12 +220,12 @@ def floor_start(time, control, floor=FLOOR_V):
 def floor_difference(read, time, control, supply, period=PERIOD):
     """d at the floor, and the readings taken there.
 
-    Raises SweepError when the sweep does not start at the preset or ends before it has
+    Raises SweepError when the sweep does not start at vdd or ends before it has
     FLOOR_POINTS decisions at the floor.
     """
-    preset = supply - np.asarray(control) <= PRESET_V
-    if not preset[0] or not any(preset[np.searchsorted(time, r.decision.stop_end) - 1] for r in read):
-        raise SweepError("no decision was made at the preset (vctrl = vdd)")
+    top = supply - np.asarray(control) <= TOP_V
+    if not top[0] or not any(top[np.searchsorted(time, r.decision.stop_end) - 1] for r in read):
+        raise SweepError("no decision was made at the top of the control range (vctrl = vdd)")
     reached = floor_start(time, control)
     if reached is None:
         raise SweepError(f"the sweep ends at vctrl = {control[-1]:.3f} V, before the floor")

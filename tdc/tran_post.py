@@ -43,7 +43,7 @@ FIGURES = (
 
 
 # Figures that a run may lack, with a note that says why
-OPTIONAL = ("bias_lag_ns", "loop_delay_decisions")
+OPTIONAL = ("bias_lag_ns", "loop_delay_decisions", "capture_margin_ps")
 
 # A start or stop pin edge is searched this long after the driver placed it
 PIN_REACH = 1e-9
@@ -258,7 +258,17 @@ class Run:
             self.problems.append(f"launch skew: {error}")
 
         # The phase detector reads the stop-first output, so only its rises are decisions.
+        # In PRESET the pump is off and the sequencer counts no decision, while vbn still
+        # settles from power-up, so only decisions whose stop edge reaches the end after
+        # release are judged.
         margins, ties = measure.replica_capture_margins(decisions, edges["v(strobe)"], edges["v(qb_end)"])
+        if log.events["release"]:
+            in_preset = (decisions.stop + decisions.stop_delay) < log.times("release")[0]
+            left_out = int(np.count_nonzero(in_preset & np.isfinite(margins)))
+            margins[in_preset] = np.nan
+            if left_out:
+                self.notes.append(f"replica capture: {left_out} stop-first decisions made in PRESET, "
+                                  "where the pump is off, are left out")
         if ties:
             self.notes.append(f"replica capture: {ties} stop-first decisions whose end edges were within a quarter "
                               "LSB of each other are left out")
@@ -270,7 +280,11 @@ class Run:
                 f"{margins[worst] * 1e12:.1f} ps at {decisions.start[worst] * 1e9:.3f} ns "
                 f"with 32(t1 - t2) = {decisions.difference[worst] / measure.PERIOD:.3f} T")
         else:
-            self.problems.append("capture margin: no replica decision read stop first")
+            # The figure explains the detector's timing and is no row. A loop that reaches T
+            # from below in small steps reads stop first only inside the tie band, which
+            # leaves nothing to measure, and that is said.
+            self.notes.append("replica capture: no decision after release read stop first outside the tie "
+                              "band, so there is no margin figure")
 
         if complete.any():
             series = decisions.difference[: np.flatnonzero(complete)[-1] + 1]
@@ -348,9 +362,13 @@ class Run:
             # The lag is a figure of its own, not a row, so a failed fit is said and left out.
             self.notes.append(f"bias lag not estimated: {error}")
             return
-        self.figures["bias_lag_ns"] = lag.time_constant * 1e9
+        # From a preset close to lock the first decisions move vctrl by a few gear-64 steps only,
+        # and a fit that explains less than 90% of vbn gives no figure.
         if lag.fit < 0.9:
-            self.notes.append(f"the first-order lag explains only {lag.fit:.0%} of vbn after release")
+            self.notes.append(f"bias lag not estimated: the first-order lag explains only {lag.fit:.0%} of vbn "
+                              f"after release ({lag.time_constant * 1e9:.2f} ns)")
+            return
+        self.figures["bias_lag_ns"] = lag.time_constant * 1e9
 
     def _intervals(self, log, readings):
         kinds = [conversion.kind for conversion in log.conversions]

@@ -23,7 +23,7 @@ PULSE_DELAY = 350 * PS
 PULSE_WIDTH = 1.5 * NS
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# one decision a step from the preset at 0.2 T to the floor at 2.4 T, none within the tie band of T
+# one decision a step from vctrl = vdd at 0.2 T to the floor at 2.4 T, none within the tie band of T
 SWEEP = [0.2, 0.5, 0.8, 1.1, 1.4, 1.8, 2.2, 2.3, 2.5]
 
 
@@ -305,8 +305,8 @@ def test_a_sweep_that_ends_before_the_floor_fails():
         dir_sweep.figures(sweep_waves(SWEEP, floor_points=0))
 
 
-def test_a_sweep_that_leaves_the_preset_too_soon_fails():
-    with pytest.raises(SweepError, match="preset"):
+def test_a_sweep_that_leaves_vdd_too_soon_fails():
+    with pytest.raises(SweepError, match="top of the control range"):
         dir_sweep.figures(sweep_waves(SWEEP, preset=False))
 
 

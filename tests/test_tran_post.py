@@ -141,7 +141,8 @@ def write_pins_and_stages(folder, log=LOG, misplaced=None, late=None, names=True
     return strobes
 
 
-def write_run(folder, percent=None, names=True, log=LOG):
+def write_run(folder, percent=None, names=True, log=LOG, late=((61, 50 * PS),)):
+    """A whole run; late = (decision, delay after its strobe) pairs whose end decision resolves late."""
     percent = lock_percent() if percent is None else percent
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -152,7 +153,8 @@ def write_run(folder, percent=None, names=True, log=LOG):
     start_end = start_in + 3.1 * NS + PERIOD * (1 + np.array(percent) / 100)
     settled = np.minimum(start_end, stop_end) + 60 * PS
     strobe = start_end + 300 * PS
-    settled[61] = strobe[61] + 50 * PS
+    for index, delay in late:
+        settled[index] = strobe[index] + delay
     stop_first = stop_end < start_end
     signals = {
         "v(xcore.xreplica.sa_in)": pulses(start_in, PERIOD),
@@ -335,6 +337,38 @@ def test_late_stage_at_its_code_edge_is_a_tie(run, capsys):
     assert status == 0, output
     check(figures)
     assert "1 stage decisions within a quarter LSB" in output
+
+
+def test_late_replica_decision_in_preset_is_left_out(tmp_path, capsys):
+    # decision 5 reads stop first and resolves 400 ps after its strobe, before the release
+    percent = lock_percent()
+    percent[5] = 30.0
+    status, figures, output = post(write_run(tmp_path / "preset", percent, late=((61, 50 * PS), (5, 400 * PS))),
+                                   capsys)
+    assert status == 0, output
+    assert figures["capture_margin_ps"] == pytest.approx(-50.0, abs=1e-3)
+    assert "1 stop-first decisions made in PRESET, where the pump is off, are left out" in output
+
+
+def test_approach_from_below_inside_the_tie_band_gives_no_replica_margin(tmp_path, capsys):
+    # from release the loop creeps up to T and dithers by 0.5%, 10 ps, inside a quarter LSB
+    percent = [-50.0] * 10 + [-20, -10, -5, -2] + [0.5 if k % 2 else -0.5 for k in range(14, 88)]
+    status, figures, output = post(write_run(tmp_path / "below", percent, late=()), capsys)
+    assert status == 0, output
+    assert "capture_margin_ps" not in figures
+    assert "no decision after release read stop first outside the tie band" in output
+
+
+def test_bias_lag_fit_that_explains_little_gives_no_figure(run, capsys):
+    # vbn moves with a pseudo-random wander that has nothing to do with vctrl
+    waves = np.loadtxt(run / "bias.txt", skiprows=1)
+    wander = 0.02 * np.sin(waves[:, 0] / (3.7 * NS)) * np.cos(waves[:, 0] / (1.3 * NS))
+    write_wrdata(run / "bias.txt", waves[:, 0],
+                 {"v(xcore.vctrl)": waves[:, 1], "v(xcore.vbn)": 0.66 + wander})
+    status, figures, output = post(run, capsys)
+    assert status == 0, output
+    assert "bias_lag_ns" not in figures
+    assert "bias lag not estimated: the first-order lag explains only" in output
 
 
 def test_lock_that_never_settles_prints_a_failing_figure(tmp_path, capsys):

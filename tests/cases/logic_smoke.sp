@@ -23,6 +23,9 @@ vdir dir 0 pulse(0 1.2 119.45n 50p 50p 3.955n 8.01n)
 bspan 0 span i=1m*(v(start) - v(stop))/1.2
 cspan span 0 1p
 rspan span 0 1g
+* Between conversions, with both inputs low, span is cleared in about 0.1 ns so that no
+* integration residue carries into the next conversion.
+bclear span 0 i=((v(start) < 0.1) && (v(stop) < 0.1)) ? v(span)*10m : 0
 bstart_copy start_copy 0 v=v(start)
 tstrobe start_copy 0 strobe 0 z0=50 td=2.5n
 rstrobe strobe 0 50

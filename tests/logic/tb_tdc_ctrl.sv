@@ -10,7 +10,10 @@ module tb_tdc_ctrl;
     localparam real DECISION    = 4000.0;
     localparam real DIR_LEAD    = 1500.0;
     localparam real RESPONSE    = 4000.0;
-    localparam real PRESET_TIME = 16 * PERIOD;
+
+    // PRESET length, from the sequencer
+    int  preset_cycles;
+    real preset_time;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -128,14 +131,14 @@ module tb_tdc_ctrl;
     always @(negedge preset) begin
         preset_fall = $realtime;
         if (restart_pending)
-            verify(preset_fall - preset_rise > PRESET_TIME - 0.5
-                   && preset_fall - preset_rise < PRESET_TIME + 0.5,
+            verify(preset_fall - preset_rise > preset_time - 0.5
+                   && preset_fall - preset_rise < preset_time + 0.5,
                    $sformatf("PRESET lasted %.3f ns", (preset_fall - preset_rise) / 1000.0));
         else
-            verify(preset_fall > edge_after(reset_rise) + 17 * PERIOD - 0.5
-                   && preset_fall < edge_after(reset_rise) + 17 * PERIOD + 0.5,
-                   $sformatf("PRESET ends 16 cycles after the synchronised release, rst_n rose at %.3f ns",
-                             reset_rise / 1000.0));
+            verify(preset_fall > edge_after(reset_rise) + (preset_cycles + 1) * PERIOD - 0.5
+                   && preset_fall < edge_after(reset_rise) + (preset_cycles + 1) * PERIOD + 0.5,
+                   $sformatf("PRESET ends %0d cycles after the synchronised release, rst_n rose at %.3f ns",
+                             preset_cycles, reset_rise / 1000.0));
     end
 
     // valid width
@@ -258,11 +261,11 @@ module tb_tdc_ctrl;
     endtask
 
     // Sequencer limits
-    int settle_decisions, track_timeout, locked_timeout, acquire_timeout, loop_delay;
+    int settle_decisions, track_timeout, locked_timeout, acquire_timeout, loop_delay, lock_reversals;
 
     // Lock from release
-    // Reversals: 9 (gear 8), track_entry() (TRACK) and the four after it (LOCKED at
-    // lock_decision()). Each window of ignored decisions after a gear change holds changes of
+    // Reversals: 9 (gear 8), track_entry() (TRACK) and the four of "01101" after it (LOCKED at
+    // lock_decision(), the one that completes the sequencer's LOCK_REVERSALS). Each window of ignored decisions after a gear change holds changes of
     // dir that would be reversals if they counted.
     function automatic string acquisition();
         return {repeat_pattern("0", 8), "1", "01", repeat_pattern("0", settle_decisions - 2), "0", "1",
@@ -273,8 +276,11 @@ module tb_tdc_ctrl;
         return 9 + settle_decisions + 2;
     endfunction
 
+    // The reversals of "01101" fall on its 2nd, 3rd, 5th and 6th decision after the
+    // ignored ones, which follow the "1" that enters them.
     function automatic int lock_decision();
-        return track_entry() + settle_decisions + 6;
+        int offsets[4] = '{2, 3, 5, 6};
+        return track_entry() + settle_decisions + offsets[lock_reversals - 1];
     endfunction
 
     function automatic string nth(input int number);
@@ -342,6 +348,9 @@ module tb_tdc_ctrl;
         locked_timeout   = dut.sequencer.LOCKED_TIMEOUT;
         acquire_timeout  = dut.sequencer.ACQUIRE_TIMEOUT;
         loop_delay       = dut.sequencer.LOOP_DELAY;
+        lock_reversals   = dut.sequencer.LOCK_REVERSALS;
+        preset_cycles    = dut.sequencer.PRESET_CYCLES;
+        preset_time      = preset_cycles * PERIOD;
 
         begin_case("reset");
         rst_n = 1'b0;
@@ -358,7 +367,8 @@ module tb_tdc_ctrl;
         settle();
         expect_response(gear8_rise, tick_time(9), "gear 8 at the first reversal");
         expect_response(gear1_rise, tick_time(track_entry()), "gear 1 at the second reversal");
-        expect_response(locked_rise, tick_time(lock_decision()), "locked at the fourth reversal in gear 1");
+        expect_response(locked_rise, tick_time(lock_decision()),
+                        {"locked at the ", nth(lock_reversals), " reversal in gear 1"});
         verify(locked && gear1 && locked_rises == 1 && restarts == 0,
                "locked once, no restart");
 
