@@ -17,8 +17,8 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_src rst_n 1k
 
-* start from the floor: while preset is asserted, a source through 10 Ohm holds vctrl at 0 V
-* against the preset switch, and lets go when the sequencer releases the loop. The floor then
+* start from the floor: while preset is asserted, a source through 10 Ohm holds vctrl near 0 V
+* against the preset divider, and lets go when the sequencer releases the loop. The floor then
 * sets the largest 32 (t1 - t2) that the loop can reach (1.4 to 2.3 T over the corners).
 .param vctrl_start=0
 bstart 0 vctrl i = (v(preset) > {vdd/2} ? 1 : 0) * ({vctrl_start} - v(vctrl)) / 10

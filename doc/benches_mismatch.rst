@@ -55,9 +55,9 @@ The script prints these figures.
 Results
 -------
 
-The CI check (``.ci/run`` in a clean clone, commit 4bca3a1) took the 20 fixed-seed samples
-(seeds 1 to 20) at tt on the schematic netlists. Every sample locked, 19 of them with two
-replica runs and one with three, so each sample took three or four transients and 102 to 153 s
+The CI check (``.ci/run`` in a clean clone, commit fac4274) took the 20 fixed-seed samples
+(seeds 1 to 20) at tt on the schematic netlists. Every sample locked, 18 of them with two
+replica runs and two with three, so each sample took three or four transients and 88 to 121 s
 of ngspice CPU on one core while the rest of CI ran beside it. Alone, with two samples at once,
 a sample takes 86 to 89 s.
 

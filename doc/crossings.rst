@@ -40,7 +40,7 @@ figures below come from one run a crossing,
      - 0 of 24
      - 0 of 24
      - 0 of 25
-   * - ``d_low_t``, 32 (t1 - t2) / T at the preset
+   * - ``d_low_t``, 32 (t1 - t2) / T at ``vctrl`` = ``vdd``
      -
      - 0.17
      - 0.45
@@ -78,7 +78,7 @@ figures below come from one run a crossing,
      - 52.4
 
 Every row that signoff judges holds at every crossing. At ff, 1.08 V and 125 C the lines are
-fastest, so the preset reaches only 0.17 T and the floor 1.27 T, which is a little under the
+fastest, so ``vctrl`` = ``vdd`` reaches only 0.17 T and the floor 1.27 T, which is a little under the
 1.3 T that the plan budgets for the floor. Lock at T still lies inside the range there, and the
 detector read the right way at every judged decision. At ff, 1.32 V, -40 C with worst-case
 passives the end capture margin was -32 ps at its closest, on a decision near the floor where

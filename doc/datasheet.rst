@@ -79,6 +79,10 @@ Sizing
      - 1.25, 10 and 80 uA
      - gear 1 moves ``vctrl`` by 0.37 mV at its nominal current and pulse, and by 0.73 mV up
        and 0.56 mV down with the tail after the pulse (``make pump_step``, tt)
+   * - preset divider
+     - rppd 2 um x 6.2 um over 2 um x 5.75 um, switches 8 um PMOS and 4 um NMOS
+     - holds ``vctrl`` at 0.45 to 0.47 ``vdd`` in PRESET, within 0.18 V of lock at every corner,
+       and within about 1% 16 ns after a start from 0 V; it draws 0.6 mA in PRESET only
    * - loop filter ``C_F``
      - 58 um x 58 um cap_cmim, 5 pF
      - sets the gear steps with the pump currents and a 1.5 ns pulse
@@ -149,58 +153,58 @@ an estimate from ``.noise``.
      - 8
    * - ``interval_error_lsb`` (extracted line)
      - 1
-     - 0.44
-     - 0.49
-     - 0.43
+     - 0.46
      - 0.48
+     - 0.55
+     - 0.47
    * - ``lock_error_pct``
      - 2
-     - 0.49
      - 0.58
-     - 0.92
-     - 0.41
+     - 0.59
+     - 0.98
+     - 0.47
    * - ``lock_offset_pct``
      -
-     - -0.09
-     - 0.20
-     - 0.45
+     - -0.11
+     - 0.19
+     - 0.47
      - -0.08
    * - ``lock_cycles``
      - 150
-     - 88
-     - 86
-     - 53
-     - 118
+     - 16
+     - 30
+     - 39
+     - 18
    * - ``power_mw``
      - 5
-     - 2.62
+     - 2.61
      -
      -
      -
    * - ``launch_skew_ps``
      -
-     - 0.17
-     - -0.01
-     - 0.71
+     - 0.42
+     - -0.04
+     - 0.80
      - 0.25
    * - ``loop_delay_decisions``
      -
      - 2
      - 2
-     - 2
+     - 3
      - 1
    * - ``capture_margin_meas_ps``
      -
      - 399
-     - 631
+     - 632
      - 539
-     - 277
+     - 276
    * - ``capture_margin_ps`` (replica end capture)
      -
-     - 158
-     - 235
-     - 141
-     - 108
+     - none
+     - 227
+     - 196
+     - 107
    * - ``jitter_ps``
      - 6
      - 1.93
@@ -228,26 +232,34 @@ an estimate from ``.noise``.
 
 Over the 20 fixed-seed mismatch samples at tt, the worst INL is 0.60 LSB (limit 1) and the worst
 gain error 1.75% (limit 3). Power is specified at tt only. The 2.3 ns interval read overflow at
-every corner. Three figures meet their limits without the margin that we aim for: the lock time
-at ff_cold (118 cycles against an aim of 100), the INL (aim 0.5 LSB) and the gain error (aim
-1.5%).
+every corner. Two figures meet their limits without the margin that we aim for: the INL (aim
+0.5 LSB) and the gain error (aim 1.5%). The lock error at ss_cold, 0.98%, is just inside its
+aim of 1%, and most of it is the static offset of 0.47%.
 
-The replica capture margin pairs each strobe with the stop chain end that fires it and leaves
-out races whose end edges lie within a quarter LSB of each other (53, 81, 73 and 44 decisions at
-tt, ss_hot, ss_cold and ff_cold in the runs of ``signoff sim`` of the same circuit), which
-resolve late by nature and may read either way. Its closest cases are decisions at 1.008 T to
-1.014 T during the approach to lock, and at ss_cold the first decision after the supply ramp.
-The direction sweep's own end margin (``capture_margin_end_ps`` of ``tdc_dir``, which leaves
-out races within 10 ps of T) is -67 ps at tt and -5 ps at ff_cold, with no decision read the
-wrong way. Those two cases have not been read one by one yet.
+The replica capture margin pairs each strobe with the stop chain end that fires it, and judges
+only decisions whose stop edge reaches the end after release. It leaves out races whose end
+edges lie within a quarter LSB of each other (51, 82, 64 and 45 decisions at tt, ss_hot, ss_cold
+and ff_cold), which resolve late by nature and may read either way, and the decisions made in
+PRESET (three to six a corner), where the pump is off while ``vbn`` still settles from power-up.
+Its closest cases are decisions at 1.008 T during the approach to lock. At tt the loop reached T
+from below in gear 1 and no decision after release read stop first outside the tie band, so that
+run gives no figure. The direction sweep's own end margin (``capture_margin_end_ps`` of
+``tdc_dir``, which leaves out races within 10 ps of T) is -67 ps at tt and -5 ps at ff_cold, with
+no decision read the wrong way. Those two cases have not been read one by one yet.
 
-A whole-loop run at tt outside CI (``make lock_floor``, schematic line) held ``vctrl`` at 0 V
-through the preset, so the loop started at the bias floor with 32 (t1 - t2) = 2.35 T. It came
-down through 2 T and T, flagged lock at 336 ns and ended at 1.000 T with a lock error of 0.15%
-over its last decisions.
+``tdc_tran`` also fits the lag from ``vctrl`` to ``vbn`` over the first ten decisions after release.
+From the preset near lock those decisions move ``vctrl`` by a few gear-64 steps only, and the fit
+explained 15%, 68% and 86% of ``vbn`` at tt, ss_hot and ff_cold, so only ss_cold gave a figure
+(3.22 ns). The ``bias_lag`` row comes from its own step bench.
 
-A second whole-loop run at tt outside CI (``make clock_stop``, schematic line, 30 CPU minutes
-for 418 ns) locked from the normal start at 275.5 ns and then held ``clk`` high for 102 ns. The
+A whole-loop run at tt outside CI (``make lock_floor``, schematic line, 31 CPU minutes, at commit
+fac4274) held ``vctrl`` near 0 V against the preset divider, so the loop was released at 55.7 ns
+from the bias floor with 32 (t1 - t2) = 2.32 T. It came down through 2 T and T, flagged lock at
+315.6 ns and ended at 1.000 T with a lock error of 0.17% over its last decisions.
+
+A second whole-loop run at tt outside CI (``make clock_stop``, schematic line, 23 CPU minutes,
+at commit fac4274) locked from the normal start at 143.5 ns and then held ``clk`` high for 102 ns
+from 145.5 ns. The
 stop began in the first cycle after lock in which the replica's stop launch ``b`` was high, so
 the replica strobe stayed high with a decision in flight. The table gives what the post script
 (``tdc/clock_stop.py``) read from it.
@@ -260,19 +272,19 @@ the replica strobe stayed high with a decision in flight. The table gives what t
    * - pump pulses while stopped, and pulses that no strobe opened
      - 2 and 0
    * - pump open while stopped, in all
-     - 2.74 ns, closed 5.6 ns after the stop
+     - 2.73 ns, closed 5.6 ns after the stop
    * - ``vctrl`` in the 10 ns after the last pulse closed
-     - +0.53 mV (the pump step's tail)
+     - +0.55 mV (the pump step's tail)
    * - ``vctrl`` and ``vbn`` over the remaining 86 ns
-     - +0.08 mV and -0.09 mV
+     - +0.09 mV and -0.03 mV
    * - ``valid`` pulses while stopped
      - 0
    * - ``locked`` and ``preset`` after the restart
      - ``locked`` stayed high and ``preset`` low
    * - ``32 (t1 - t2)``, last 10 decisions before the stop and first after the restart
-     - 1.000 T and 0.991 T
+     - 1.001 T and 0.990 T
    * - decisions from the restart until within 2% of T with ``locked`` high
-     - 0 (the 9 decisions after the restart stayed within 0.88%)
+     - 0 (the 9 decisions after the restart stayed within 1.05%)
 
 The two decisions in flight when the clock stopped each opened one self-timed pulse, and the
 pump then stayed closed for 96 ns although the strobe was high. The bench's driver began its
@@ -280,11 +292,15 @@ first conversion inside the stop and got no ``valid`` within its 40 ns time-out.
 held that sample and delivered it with ``valid`` two cycles after the restart. The start
 chain's first edge after the restart was 13 to 20 ps faster than the edges before the stop, and
 ``vbn`` stood about 1 mV above its held value while the first edges passed, which puts the first
-decision at 0.991 T against 0.996 to 1.002 T before the stop.
+decision at 0.990 T against 1.001 T before the stop. The edge and ``vbn`` shifts in the sentence
+before come from the run before the preset change (30 CPU minutes, lock at 275.5 ns, first
+decision after the restart 0.991 T), and were not read again in the run above. In that run too
+the driver's first conversion, at 156.0 ns, got no ``valid`` while the clock was stopped.
 
 .. figure:: lock_ss_cold.png
 
-   Lock at ss_cold: ``vctrl``, ``vbn`` and ``32 (t1 - t2) / T`` of the replica line, from
-   ``signoff sim signoff/tdc.toml tdc_tran --corner ss_cold`` (extracted line) of the present
-   circuit, drawn by ``scripts/plot_lock.py`` from its run folder. The loop settles within 2% of
-   T at 146 ns and flags lock at 255.5 ns.
+   Lock at ss_cold: ``vctrl``, ``vbn`` and ``32 (t1 - t2) / T`` of the replica line, from the
+   ``tdc_tran`` run at ss_cold (extracted line) of the CI run at commit fac4274, drawn by
+   ``scripts/plot_lock.py`` from its run folder. The preset leaves ``vctrl`` 0.17 V below lock
+   there, at 1.7 T, and PRESET ends at 39.5 ns. The loop settles within 2% of T at 118 ns and
+   flags lock at 195.5 ns.

@@ -61,11 +61,11 @@ Review of the plan
      - The pump opens for a self-timed one-shot after each end capture, and every loss of lock
        goes to PRESET.
      - Loss of lock and a stopped tick in the logic tests, and the clock-stop run of the whole
-       circuit at tt outside CI (``make clock_stop``, 30 CPU minutes), which held ``clk`` high
+       circuit at tt outside CI (``make clock_stop``, 23 CPU minutes), which held ``clk`` high
        for 102 ns after lock with the replica strobe high. Only the two decisions in flight
-       pumped, one pulse each, ``vctrl`` then moved 0.08 mV in 86 ns, no ``valid`` came while
+       pumped, one pulse each, ``vctrl`` then moved 0.09 mV in 86 ns, no ``valid`` came while
        the clock was stopped, ``locked`` stayed high, and the first decision after the restart
-       was already within 2% of T (0.991 T).
+       was already within 2% of T (0.990 T).
    * - One floor current could not keep the delay inside the detector range at both ends.
      - serious
      - The floor (168 uA, 336 uA after the mirror) holds ``32 (t1 - t2)`` below about 2.5 T at
@@ -127,7 +127,7 @@ Review of the first cut and of the changed plan
        stop first. The floor holds ``32 (t1 - t2)`` below 3T at every corner. The sweep pairs
        each end edge with its own launch.
      - ``tdc_dir`` and its ``dir_sweep`` row at every corner and at four crossings. The run
-       from the floor (``make lock_floor``, 2.35 T at release) ended locked at T at tt.
+       from the floor (``make lock_floor``, 2.32 T at release) ended locked at T at tt.
    * - Interval figures came from the requested intervals, not from the edges at the pins.
      - serious
      - Each bisection point and interval is taken from the start and stop pin crossings at
@@ -208,5 +208,8 @@ Review of the first cut and of the changed plan
    * - The CPU target did not follow from the simulated time.
      - moderate
      - The target is 35 CPU minutes a corner for ``tdc_tran``, CI within 50 minutes on 8 cores
-       and 200 CPU minutes in all.
+       and 200 CPU minutes in all. The CI run took 47 minutes and 192 CPU minutes, and
+       ``tdc_tran`` 30 to 32 minutes at tt, ss_hot and ss_cold. ff_cold took 46 minutes: at
+       7.9 CPU s a simulated ns, the release and the 17 conversions alone cost 29, and the lock
+       flag waits on the blanking that the pump tail needs. That miss stays open.
      - The CPU times recorded in the README from the CI run.

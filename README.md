@@ -32,7 +32,7 @@ both lines. The line is drawn in Magic, and the main benches simulate the extrac
 ## Results
 
 All figures below come from one run of the whole CI check (`.ci/run`) in a clean clone of this
-repository at commit 4bca3a1, which ran `signoff run signoff/tdc_line.toml` (SIGNOFF PASS) and
+repository at commit fac4274, which ran `signoff run signoff/tdc_line.toml` (SIGNOFF PASS) and
 `signoff run signoff/tdc.toml` (SIGNOFF OPEN, with only the unbuilt model, logic bench and
 flow open). `tdc_tran` simulates the extracted layout of both lines with the rest of the core as
 schematic, the intervals row judges that extracted line, `tdc_mismatch` and `tdc_noise` run
@@ -41,11 +41,11 @@ on the schematic, and the jitter is an estimate from .noise.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Intervals read within 1 LSB (`codes_read`) | 8 | 8 | 8 | 8 | 8 |
-| Worst interval error, extracted line (`interval_error_lsb`) | 1 LSB | 0.44 | 0.49 | 0.43 | 0.48 |
-| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 0.49 | 0.58 | 0.92 | 0.41 |
-| Lock offset, mean of the last 40 (`lock_offset_pct`) | | -0.09 | 0.20 | 0.45 | -0.08 |
-| Lock time (`lock_cycles`) | 150 cycles | 88 | 86 | 53 | 118 |
-| Power at 10 MHz (`power_mw`) | 5 mW | 2.62 | | | |
+| Worst interval error, extracted line (`interval_error_lsb`) | 1 LSB | 0.46 | 0.48 | 0.55 | 0.47 |
+| Lock error, last 40 decisions (`lock_error_pct`) | 2% | 0.58 | 0.59 | 0.98 | 0.47 |
+| Lock offset, mean of the last 40 (`lock_offset_pct`) | | -0.11 | 0.19 | 0.47 | -0.08 |
+| Lock time (`lock_cycles`) | 150 cycles | 16 | 30 | 39 | 18 |
+| Power at 10 MHz (`power_mw`) | 5 mW | 2.61 | | | |
 | End-of-line jitter, estimate from .noise (`jitter_ps`) | 6 ps | 1.93 | 2.73 | 2.10 | 1.49 |
 | Detector decisions pumping the wrong way (`dir_wrong_points`) | 0 | 0 | 0 | 0 | 0 |
 | Bias lag (`bias_lag_ns`) | 4 ns | 2.84 | 3.71 | 2.67 | 2.27 |
@@ -56,7 +56,7 @@ on the schematic, and the jitter is an estimate from .noise.
 The 2.3 ns interval read overflow at every corner. The planted faults (a one-unit `vbn`
 diode, a via left out of the drawn line) were caught by the `bias_lag` row and by LVS. The
 corner crossings, the start from the bias floor and the clock stop ran outside CI
-(doc/crossings.rst and doc/datasheet.rst).
+("Corner crossings", and the results section of the datasheet).
 
 ## Ports
 
@@ -115,18 +115,24 @@ machine.
 
 | Run | CPU | Wall | How it was measured |
 |---|---|---|---|
-| CI, whole (`.ci/run` in a clean clone) | 266 min | 77 min | `time bash .ci/run` at commit 4bca3a1, with one other `tdc_tran` run beside it for its first 7 minutes |
-| `tdc_tran`, one corner | 48, 39, 36 and 76 min at tt, ss_hot, ss_cold and ff_cold, for 490, 606, 476 and 552 ns | 48 to 78 min | `signoff sim signoff/tdc.toml tdc_tran --corner NAME`, the four corners at once |
-| `tdc_mismatch`, one sample | 102 to 153 s in CI, 86 to 89 s with two samples at once | | the CI run, and `signoff sim signoff/tdc.toml tdc_mismatch --samples 3 -j 2` |
-| `tdc_dir`, one corner | 195 to 290 s | | `signoff sim ... tdc_dir --corner NAME` |
-| `tdc_line_transit`, one corner | 79 to 130 s | | `signoff run signoff/tdc_line.toml` and the crossings |
-| `tdc_noise`, `tdc_bias_lag`, one corner | under 30 s | | `signoff sim` |
-| `make clock_stop` | 30 min for 418 ns | | `time make clock_stop` |
+| CI, whole (`.ci/run` in a clean clone) | 192 min | 47 min | `time bash .ci/run` at commit fac4274, with two runs of the make targets below beside it for its last 10 minutes |
+| `tdc_tran`, one corner | 32, 30, 32 and 46 min at tt, ss_hot, ss_cold and ff_cold, for 330, 470, 416 and 348 ns | the same | the CI run, from each deck's start to its post-processing (one thread each) |
+| `tdc_tran` at tt, ss_hot and ss_cold alone | 29.7, 28.4 and 29.4 min | | `signoff sim signoff/tdc.toml tdc_tran --corner NAME` of the same circuit, those three and one other run at once |
+| `tdc_mismatch`, one sample | 88 to 121 s | | the ngspice CPU time that each sample prints, in the CI run |
+| `tdc_dir`, one corner | 184 to 205 s at tt and ff_cold | | the CI run, from deck to post-processing |
+| `tdc_line_transit`, one corner | 79 to 130 s | | `signoff run signoff/tdc_line.toml` and the crossings, an earlier run |
+| `tdc_noise`, one corner | 36 to 37 s at tt and ff_cold | | the CI run, from deck to post-processing |
+| `tdc_bias_lag`, one corner | under 30 s | | `signoff sim`, an earlier run |
+| `make clock_stop` | 23 min | | `time make clock_stop` at commit fac4274 |
+| `make lock_floor` | 31 min | | `time make lock_floor` at commit fac4274 |
 
-The CI run misses its budget of 50 minutes on 8 cores and 200 CPU minutes. `tdc_tran` is most
-of it. Each corner spends 216 to 330 ns from release to the lock flag, because the flag waits
-for four reversals of a dither that the charge pump's step tail slows down, and ff_cold costs
-about 8 CPU seconds a simulated ns against 3.9 to 5.8 at the other corners. Shorter pulses at the
-fast corners, 12 ns of idle and a mismatch search that runs the replica alone took off what the
-bench itself could give. A 2-core machine would need about 135 minutes for this CI, past CI's
-120-minute limit. The pump repair and a faster acquisition at ff_cold are the open steps.
+The CI run meets its budget of 50 minutes on 8 cores and 200 CPU minutes, so by its CPU time a
+2-core machine would need about 100 minutes, inside CI's 120. `tdc_tran` at ff_cold still misses its own aim of
+35 CPU minutes a corner, which stays open in signoff/pending: it costs about 7.9 CPU seconds a
+simulated ns against 3.8 to 5.8 at the other corners. Release comes at 39.5 ns, because `vbn`
+needs about 30 ns to settle from power-up, and the 17 conversions take 170 ns at the 10 ns that
+the read-out's synchroniser allows, so 29 CPU minutes go before any time spent on lock. The
+lock flag then comes 126 ns after release, held mostly by two blanking windows of six decisions
+that the charge pump's step tail still needs. The preset near lock and lock after three
+reversals (see the design failure notes, "Acquisition from vdd took most of tdc_tran") brought
+the other corners to 30 to 32 minutes.
