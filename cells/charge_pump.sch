@@ -47,7 +47,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l160 lab=pre_top}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l161 lab=vctrl}
-T {preset divider, 0.84 kOhm over 0.78 kOhm with the switches: vctrl at 0.45 to 0.47 vdd,} 1440 50 0 0 0.2 0.2 {}
+T {preset divider, 0.84 kOhm over 0.78 kOhm; with the switches vctrl sits at 0.45 to 0.47 vdd,} 1440 50 0 0 0.2 0.2 {}
 T {near lock at every corner (0.36 to 0.61 vdd), within about 1% 16 ns from 0 V, 0.6 mA in PRESET only} 1440 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 160 0 0 {name=RPB
 w=2u

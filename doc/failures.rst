@@ -291,7 +291,7 @@ Eight preset cycles released the loop before vbn settled
 --------------------------------------------------------
 
 With the divider preset we also cut PRESET to 8 cycles, since the divider settles within about
-1% in 16 ns. From power-up ``vbn`` needs longer: at ss_hot it was 0.51 V at 20 ns and 0.63 V at
+1% in 16 ns, and ran ``signoff sim signoff/tdc.toml tdc_tran`` at all four corners with it. From power-up ``vbn`` needs longer: at ss_hot it was 0.51 V at 20 ns and 0.63 V at
 38 ns. The first decisions after release still saw a slow line (``32 (t1 - t2)`` up to 1.24 T at
 ss_hot), so the loop pumped the wrong way in gear 64 and gear 8 then walked back over about 30
 decisions. At ff_cold the change of reading at release counted as a reversal and put the loop in

@@ -36,9 +36,9 @@ BANDS = ((None, 1.0), (1.0, 2.0), (2.0, 4.0))
 ALWAYS = 2
 JUDGED = 4.0
 
-# vctrl within TOP_V of vdd is the top of the control range and below FLOOR_V the floor. A decision counts at
-# the floor when it is launched at least SETTLE after vctrl got there, which allows for the
-# bias lag (at most one decision).
+# vctrl within TOP_V of vdd is the top of the control range and below FLOOR_V the floor. A
+# decision counts at the floor when it is launched at least SETTLE after vctrl got there, which
+# allows for the bias lag (at most one decision).
 TOP_V = 0.005
 FLOOR_V = 0.005
 SETTLE = 2 * 2e-9

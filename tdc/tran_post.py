@@ -243,8 +243,8 @@ class Run:
             self.figures["lock_offset_pct"] = measure.lock_offset_pct(decisions)
         except measure.MeasureError as error:
             self.problems.append(f"lock offset: {error}")
-        if log.events["release"]:
-            release = log.times("release")[0]
+        release = log.times("release")[0] if log.events["release"] else None
+        if release is not None:
             try:
                 self.figures["lock_cycles"] = measure.lock_cycles(decisions, release)
             except measure.NotSettled as error:
@@ -262,8 +262,8 @@ class Run:
         # settles from power-up, so only decisions whose stop edge reaches the end after
         # release are judged.
         margins, ties = measure.replica_capture_margins(decisions, edges["v(strobe)"], edges["v(qb_end)"])
-        if log.events["release"]:
-            in_preset = (decisions.stop + decisions.stop_delay) < log.times("release")[0]
+        if release is not None:
+            in_preset = (decisions.stop + decisions.stop_delay) < release
             left_out = int(np.count_nonzero(in_preset & np.isfinite(margins)))
             margins[in_preset] = np.nan
             if left_out:
@@ -288,8 +288,8 @@ class Run:
 
         if complete.any():
             series = decisions.difference[: np.flatnonzero(complete)[-1] + 1]
-            if log.events["release"]:
-                series = series[decisions.start[: series.size] >= log.times("release")[0]]
+            if release is not None:
+                series = series[decisions.start[: series.size] >= release]
             series = series[np.isfinite(series)]
             try:
                 delays = measure.loop_delays(series)

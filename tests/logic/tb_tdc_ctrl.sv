@@ -11,9 +11,8 @@ module tb_tdc_ctrl;
     localparam real DIR_LEAD    = 1500.0;
     localparam real RESPONSE    = 4000.0;
 
-    // PRESET length, from the sequencer
-    int  preset_cycles;
-    real preset_time;
+    // PRESET length in cycles, from the sequencer
+    int preset_cycles;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -131,8 +130,8 @@ module tb_tdc_ctrl;
     always @(negedge preset) begin
         preset_fall = $realtime;
         if (restart_pending)
-            verify(preset_fall - preset_rise > preset_time - 0.5
-                   && preset_fall - preset_rise < preset_time + 0.5,
+            verify(preset_fall - preset_rise > preset_cycles * PERIOD - 0.5
+                   && preset_fall - preset_rise < preset_cycles * PERIOD + 0.5,
                    $sformatf("PRESET lasted %.3f ns", (preset_fall - preset_rise) / 1000.0));
         else
             verify(preset_fall > edge_after(reset_rise) + (preset_cycles + 1) * PERIOD - 0.5
@@ -265,8 +264,9 @@ module tb_tdc_ctrl;
 
     // Lock from release
     // Reversals: 9 (gear 8), track_entry() (TRACK) and the four of "01101" after it (LOCKED at
-    // lock_decision(), the one that completes the sequencer's LOCK_REVERSALS). Each window of ignored decisions after a gear change holds changes of
-    // dir that would be reversals if they counted.
+    // lock_decision(), the one that completes the sequencer's LOCK_REVERSALS). Each window of
+    // ignored decisions after a gear change holds changes of dir that would be reversals if
+    // they counted.
     function automatic string acquisition();
         return {repeat_pattern("0", 8), "1", "01", repeat_pattern("0", settle_decisions - 2), "0", "1",
                 "0", repeat_pattern("1", settle_decisions - 1), "1", "01101"};
@@ -350,7 +350,6 @@ module tb_tdc_ctrl;
         loop_delay       = dut.sequencer.LOOP_DELAY;
         lock_reversals   = dut.sequencer.LOCK_REVERSALS;
         preset_cycles    = dut.sequencer.PRESET_CYCLES;
-        preset_time      = preset_cycles * PERIOD;
 
         begin_case("reset");
         rst_n = 1'b0;
